@@ -1,0 +1,25 @@
+coil pi-model, differential inductance and Q at 2.44 GHz
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.include ../circuits/coil.spice
+
+vp tankp 0 dc 0 ac 0.5
+vn tankn 0 dc 0 ac 0.5 180
+xcoil tankp tankn 0 coil
+
+.control
+ac lin 1 2.44e9 2.44e9
+let z = (v(tankp) - v(tankn)) / ((i(vn) - i(vp)) / 2)
+let l_nh = imag(z) / (2 * pi * 2.44e9) * 1e9
+let q = imag(z) / real(z)
+print l_nh
+print q
+
+ac dec 100 1e9 100e9
+let reactance = imag((v(tankp) - v(tankn)) / ((i(vn) - i(vp)) / 2))
+meas ac srf when reactance=0 fall=1
+let srf_ghz = srf / 1e9
+print srf_ghz
+.endc
+
+.end

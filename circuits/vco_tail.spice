@@ -1,0 +1,68 @@
+* vco_tail: tail mirror, trim legs, pair bias and buffer bias of dioptra-lc
+
+.subckt vco_tail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS VDD VSS
+
+* local inverters
+xenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xt0p T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xt0n T0B T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xt1p T1B T1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xt1n T1B T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xt2p T2B T2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xt2n T2B T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xt3p T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xt3n T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* mirror: 66.7 uA units of two 4 um fingers, 3 in the diode and 15 always on
+xdiode DIODE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdrop IREF DIODE VSS sky130_fd_pr__res_high_po w=1.41 l=10
+xfixed TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30 ad=0.58 as=1.16 pd=4.29 ps=8.58
+
+* trim legs of 2, 4, 8 and 16 units, switched at the gate
+xleg0 TAIL GATE0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xleg1 TAIL GATE1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xleg2 TAIL GATE2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xleg3 TAIL GATE3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=32 ad=0.58 as=1.16 pd=4.29 ps=8.58
+
+xsn0 IREF T0 GATE0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp0 IREF T0B GATE0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff0 GATE0 T0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xsn1 IREF T1 GATE1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp1 IREF T1B GATE1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff1 GATE1 T1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xsn2 IREF T2 GATE2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp2 IREF T2B GATE2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff2 GATE2 T2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xsn3 IREF T3 GATE3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp3 IREF T3B GATE3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff3 GATE3 T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* pair bias replica
+* A half unit sets the replica current, which the pmos mirror feeds into an lvt diode at the pair's
+* current density for T = 8. The triode device under it, driven from VBN, holds its source near
+* the tail voltage that the mirror needs, so VBN lands at that voltage plus the pair's own VGS.
+xref REPP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepd REPP REPP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepo VBN REPP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepl VBN VBN REPS VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xreps REPS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcvbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* buffer bias, a filtered copy of the mirror gate
+xrnb IREF NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xcnb VSS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* disable
+xoffi IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoffv VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffr REPP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wiring
+cwt TAIL VSS 10f
+cwi IREF VSS 20f
+cwv VBN VSS 5f
+cwn NBIAS VSS 10f
+
+.ends vco_tail

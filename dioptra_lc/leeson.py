@@ -1,0 +1,99 @@
+"""Leeson's phase-noise estimate and the tank equations it rests on.
+
+ngspice has no periodic noise analysis, so every phase-noise figure of the project is this estimate.
+"""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+class EstimateError(ValueError):
+    pass
+
+
+def _positive(**values):
+    for name, value in values.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise EstimateError(f"{name} must be a finite positive number, not {value!r}")
+
+
+def parallel_resistance(q, frequency, inductance):
+    """Rp = Q * w * L of a tank whose inductance L (here the differential 2L) has quality factor Q."""
+    _positive(q=q, frequency=frequency, inductance=inductance)
+    return q * 2 * math.pi * frequency * inductance
+
+
+def tank_capacitance(frequency, inductance):
+    _positive(frequency=frequency, inductance=inductance)
+    return 1 / ((2 * math.pi * frequency) ** 2 * inductance)
+
+
+def required_gm(rp, safety=2.0):
+    """Transconductance of each device of a cross-coupled pair whose -2/gm cancels Rp / safety."""
+    _positive(rp=rp, safety=safety)
+    return 2 * safety / rp
+
+
+def aspect_ratio(gm, current, k_prime):
+    """W/L of a square-law device that gives gm at a drain current, with k' = mu Cox."""
+    _positive(gm=gm, current=current, k_prime=k_prime)
+    return gm ** 2 / (2 * k_prime * current)
+
+
+def signal_power(vpk, rp):
+    """Ps = Vpk^2 / (2 Rp), the carrier power in the tank's loss."""
+    _positive(vpk=vpk, rp=rp)
+    return vpk ** 2 / (2 * rp)
+
+
+def loaded_q(frequency, susceptance_slope, conductance):
+    """QL = w0 (dB/dw) / (2 G) of a parallel tank, from its admittance G + jB near resonance."""
+    _positive(frequency=frequency, susceptance_slope=susceptance_slope, conductance=conductance)
+    return 2 * math.pi * frequency * susceptance_slope / (2 * conductance)
+
+
+def noise_factor(core_density, conductance, temp_k, tail_density=0.0):
+    """F from the differential noise current at the tank (core and loss together, A^2/Hz) and the tail's.
+
+    The tail's drain noise near 2 f0 (A^2/Hz) is folded in with the factor 4/9 of Rael and Abidi.
+    """
+    _positive(core_density=core_density, conductance=conductance, temp_k=temp_k)
+    if not (math.isfinite(tail_density) and tail_density >= 0):
+        raise EstimateError(f"tail_density must be finite and not negative, not {tail_density!r}")
+    thermal = 4 * BOLTZMANN * temp_k
+    core = core_density / (thermal * conductance)
+    tail = (4 / 9) * tail_density / (thermal * conductance)
+    return core, tail
+
+
+def phase_noise(offset, f0, factor, ql, ps, fc, temp_k):
+    """L(df) = 10 log10[(2 F k T / Ps) (1 + (f0 / (2 QL df))^2) (1 + fc / df)] in dBc/Hz."""
+    _positive(offset=offset, f0=f0, factor=factor, ql=ql, ps=ps, temp_k=temp_k)
+    if not (math.isfinite(fc) and fc >= 0):
+        raise EstimateError(f"fc must be finite and not negative, not {fc!r}")
+    if factor < 1:
+        raise EstimateError(f"a noise factor under 1 ({factor:.3g}) cannot be right")
+    spread = 1 + (f0 / (2 * ql * offset)) ** 2
+    return 10 * math.log10(2 * factor * BOLTZMANN * temp_k / ps * spread * (1 + fc / offset))
+
+
+def flicker_corner(frequency, density, white):
+    """The frequency below which the noise density first exceeds twice its white level, by log interpolation."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    _positive(white=white)
+    if frequency.shape != density.shape or len(frequency) < 2:
+        raise EstimateError("the noise spectrum needs two or more points of frequency and density")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(np.diff(frequency) > 0)):
+        raise EstimateError("the noise spectrum must be positive, finite and in rising frequency")
+    above = density > 2 * white
+    if not above[0]:
+        return 0.0
+    if above.all():
+        raise EstimateError("the noise never falls to twice its white level inside the sweep")
+    last = int(np.nonzero(~above)[0][0])
+    low, high = last - 1, last
+    share = (math.log(2 * white) - math.log(density[low])) / (math.log(density[high]) - math.log(density[low]))
+    return float(math.exp(math.log(frequency[low]) + share * (math.log(frequency[high]) - math.log(frequency[low]))))

@@ -1,0 +1,187 @@
+"""Oscillator measurements on transient waveforms: frequency, amplitude, settling and start-up time."""
+
+import math
+import pathlib
+
+import numpy as np
+
+# settling gate of every oscillator bench
+WINDOW = 10e-9
+FLOOR = 0.25
+TOLERANCE = 0.02
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, names=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing: the simulation wrote no waveform")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data rows")
+    header = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers: {error}") from None
+    if rows.shape[1] != len(header):
+        raise MeasureError(f"{path} has {rows.shape[1]} columns under {len(header)} names")
+    table = {name.lower(): rows[:, i] for i, name in enumerate(header)}
+    for name in names or []:
+        if name.lower() not in table:
+            raise MeasureError(f"{path} has no column {name} (it has {', '.join(header)})")
+    return table
+
+
+def _checked(t, v):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError("time and signal must be one-dimensional and of equal length")
+    if len(t) < 3:
+        raise MeasureError("a waveform needs at least three points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    return t, v
+
+
+def _window(t, v, start, stop):
+    t, v = _checked(t, v)
+    if not start < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    if start < t[0] - 1e-15 or stop > t[-1] + 1e-15:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t >= start) & (t <= stop)
+    return t[inside], v[inside]
+
+
+def crossings(t, v, start, stop, rising=True):
+    """Times where v crosses zero in the window, by linear interpolation."""
+    t, v = _window(t, v, start, stop)
+    before, after = v[:-1], v[1:]
+    found = (before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0)
+    index = np.nonzero(found)[0]
+    share = -before[index] / (after[index] - before[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def frequency(t, v, start, stop):
+    """Frequency in Hz from the rising zero crossings of a differential signal in the window."""
+    times = crossings(t, v, start, stop)
+    if len(times) < 3:
+        raise MeasureError(f"only {len(times)} rising zero crossings between {start:g} and {stop:g} s")
+    return (len(times) - 1) / (times[-1] - times[0])
+
+
+def amplitude(t, v, start, stop):
+    """Differential peak amplitude: half the peak-to-peak in the window."""
+    t, v = _window(t, v, start, stop)
+    return (v.max() - v.min()) / 2
+
+
+def settled(t, v, window=WINDOW, floor=FLOOR, tolerance=TOLERANCE):
+    """Whether the final amplitude exceeds floor and moved less than tolerance between the last two windows.
+
+    Returns (ok, final amplitude, reason).
+    """
+    t, v = _checked(t, v)
+    end = t[-1]
+    if end - 2 * window < t[0]:
+        raise MeasureError(f"the run ({t[-1] - t[0]:g} s) is shorter than two settling windows of {window:g} s")
+    last = amplitude(t, v, end - window, end)
+    previous = amplitude(t, v, end - 2 * window, end - window)
+    if last < floor:
+        return False, last, f"final amplitude {last:.4g} V is under {floor:g} V: the oscillator is dead or dying"
+    change = abs(last - previous) / last
+    if change > tolerance:
+        return False, last, f"amplitude moved {100 * change:.3g}% between the last two windows: not settled"
+    return True, last, "settled"
+
+
+def cycle_peaks(t, v):
+    """The time and the largest |v| of each half cycle between zero crossings."""
+    t, v = _checked(t, v)
+    sign = np.sign(v)
+    edges = np.nonzero(sign[:-1] * sign[1:] < 0)[0] + 1
+    bounds = np.concatenate(([0], edges, [len(v)]))
+    times, peaks = [], []
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        if high - low < 1:
+            continue
+        part = np.abs(v[low:high])
+        best = low + int(np.argmax(part))
+        times.append(t[best])
+        peaks.append(part.max())
+    return np.array(times), np.array(peaks)
+
+
+def t90(t, v, edge, window=WINDOW, floor=FLOOR, tolerance=TOLERANCE):
+    """Time from the enable edge until the differential amplitude first reaches 90% of its final value."""
+    ok, final, reason = settled(t, v, window, floor, tolerance)
+    if not ok:
+        raise MeasureError(f"no start-up time: {reason}")
+    times, peaks = cycle_peaks(t, v)
+    after = times >= edge
+    reached = np.nonzero(after & (peaks >= 0.9 * final))[0]
+    if len(reached) == 0:
+        raise MeasureError("the amplitude never reached 90% of its final value after the edge")
+    return times[reached[0]] - edge
+
+
+def oscillation(t, v, window=WINDOW, floor=FLOOR, tolerance=TOLERANCE):
+    """Frequency and final amplitude from the last window, or an error if the tank has not settled."""
+    ok, final, reason = settled(t, v, window, floor, tolerance)
+    if not ok:
+        raise MeasureError(reason)
+    return frequency(t, v, t[-1] - window, t[-1]), final
+
+
+def tuning_figures(table):
+    """Band edges and the least overlap of adjacent bank codes.
+
+    table maps each bank code to the frequencies (Hz) measured across the tune range. A higher code
+    switches more capacitance in, so code b + 1 must reach above the lowest frequency of code b.
+    """
+    if not table:
+        raise MeasureError("no bank code was measured")
+    codes = sorted(table)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise MeasureError(f"bank codes are missing from the sweep: {codes}")
+    spans = {}
+    for code in codes:
+        values = [float(f) for f in table[code]]
+        if len(values) < 2 or not all(math.isfinite(f) and f > 0 for f in values):
+            raise MeasureError(f"code {code} needs two finite, positive frequencies, not {values}")
+        spans[code] = (min(values), max(values))
+    overlaps = {code: spans[code + 1][1] - spans[code][0] for code in codes[:-1]}
+    worst = min(overlaps, key=overlaps.get)
+    return {
+        "f_low_hz": spans[codes[-1]][0],
+        "f_high_hz": spans[codes[0]][1],
+        "overlap_hz": overlaps[worst],
+        "worst_code": worst,
+    }
+
+
+def kvco_ratio(vtune, freq, at=0.9):
+    """|df/dV| at one tune voltage over its peak along the sweep, from central differences."""
+    vtune, freq = np.asarray(vtune, dtype=float), np.asarray(freq, dtype=float)
+    if vtune.shape != freq.shape or len(vtune) < 3:
+        raise MeasureError("Kvco needs at least three tune points")
+    order = np.argsort(vtune)
+    vtune, freq = vtune[order], freq[order]
+    if np.any(np.diff(vtune) <= 0) or not np.all(np.isfinite(freq)):
+        raise MeasureError("tune points must differ and frequencies must be finite")
+    slope = np.abs(np.gradient(freq, vtune))
+    if not vtune[0] <= at <= vtune[-1]:
+        raise MeasureError(f"{at} V lies outside the tune sweep")
+    here = float(np.interp(at, vtune, slope))
+    peak = float(slope.max())
+    if peak <= 0:
+        raise MeasureError("the frequency does not move with the tune voltage")
+    return here, peak, here / peak
