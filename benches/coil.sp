@@ -17,8 +17,11 @@ print q
 
 ac dec 100 1e9 100e9
 let reactance = imag((v(tankp) - v(tankn)) / ((i(vn) - i(vp)) / 2))
-meas ac srf when reactance=0 fall=1
-let srf_ghz = srf / 1e9
+let below = reactance gt 0
+let upper = mean(below) * length(below)
+let lower = upper - 1
+let hertz = real(frequency)
+let srf_ghz = (hertz[lower] + (hertz[upper] - hertz[lower]) * reactance[lower] / (reactance[lower] - reactance[upper])) / 1e9
 print srf_ghz
 .endc
 

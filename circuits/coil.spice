@@ -3,13 +3,13 @@
 * series branch, split at the centre tap
 * 3-turn symmetric spiral on met5, 22 um trace, 2 um space, 234.5 um outside, 1974 um of trace
 * modified Wheeler estimate 2.006 nH, trimmed to 2.00 nH differential seen at 2.44 GHz
-lp TANKP series_p 0.9925n
-ln TANKN series_n 0.9925n
+lp TANKP series_p 0.9933n
+ln TANKN series_n 0.9933n
 
-* Section II skin-effect resistance: 987 um per half, length scaled by t/(delta*(1-exp(-t/delta))) = 1.37
-* (t = 1.26 um, delta = 1.9 um at 2.44 GHz)
-rp series_p centre sky130_fd_pr__res_generic_m5 w=22 l=1351
-rn series_n centre sky130_fd_pr__res_generic_m5 w=22 l=1351
+* Section II skin-effect resistance of 987 um per half, length scaled by t/(delta*(1-exp(-t/delta))) = 1.37
+* (t = 1.26 um, delta = 1.9 um at 2.44 GHz), then shortened 0.4% to fit Q = 8.0 at tt
+rp series_p centre sky130_fd_pr__res_generic_m5 w=22 l=1345
+rn series_n centre sky130_fd_pr__res_generic_m5 w=22 l=1345
 
 * oxide, Section II 0.5*l*w*eps_ox/t_ox with 5.37 um of oxide at eps_r 3.9
 coxp TANKP substrate_p 139.6f

@@ -1,36 +1,35 @@
-* vco_pair: complementary cross-coupled pair of dioptra-lc
-
 .subckt vco_pair TANKP TANKN TAIL VBN VDD VSS
 
-* pmos pair, dc cross-coupled, 40 fingers of 5 um each side
-xpp TANKP TANKN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=0.725 as=0.761 pd=5.29 ps=5.555
-xpn TANKN TANKP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=0.725 as=0.761 pd=5.29 ps=5.555
+* pmos pair, dc cross-coupled, 32 fingers of 5 um each side
+xpp TANKP TANKN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=32 ad=0.725 as=0.77 pd=5.29 ps=5.62
+xpn TANKN TANKP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=32 ad=0.725 as=0.77 pd=5.29 ps=5.62
 
 * nmos pair on the tail, 20 fingers of 5 um each side
 xnp TANKP GATEP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=0.725 as=0.7975 pd=5.29 ps=5.82
 xnn TANKN GATEN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=0.725 as=0.7975 pd=5.29 ps=5.82
 
 * gate coupling
-* Each 12 um square MIM is about 4 times the gate capacitance, so about a fifth of the swing is lost.
-* The bottom plate faces the tank, where its substrate capacitance adds directly to the tank
-* but leaves the gate divider alone; a larger capacitor buys back little gain for more of both.
-.param mim_side=12
-xcp GATEP TANKN sky130_fd_pr__cap_mim_m3_1 w={mim_side} l={mim_side}
-xcn GATEN TANKP sky130_fd_pr__cap_mim_m3_1 w={mim_side} l={mim_side}
+* A 24 um square MIM (about 1.2 pF) is over ten times the gate capacitance including its Miller
+* part, so about a tenth of the swing is lost. The bottom plate faces the tank, where it adds about
+* 11 fF a side but leaves the gate divider alone. A 12 um MIM would take 27 fF off the pair's
+* differential capacitance but 15% off its negative conductance; a 28 um one adds under 2% for 4 fF.
+xcp GATEP TANKN sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcn GATEN TANKP sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * gate bias
-* About 20 kohm puts the high-pass corner near 20 MHz and loads each gate by only 50 uS.
-xrp GATEP VBN VSS sky130_fd_pr__res_high_po w=0.35 l=21
-xrn GATEN VBN VSS sky130_fd_pr__res_high_po w=0.35 l=21
+* About 7 kohm puts the high-pass corner near 18 MHz, and its noise and loading stay near 4% of the
+* tank's. A larger value would let the gates settle after an enable edge too slowly, because each
+* coupling capacitor has to take up the fall of the tank from VDD.
+xrp GATEP VBN VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrn GATEN VBN VSS sky130_fd_pr__res_high_po w=0.35 l=6
 
 * estimated wiring and mim bottom plate
-.param bottom_plate={(mim_side*mim_side*12.37 + 4*mim_side*40.99)*1e-18}
 cwp TANKP VSS 15f
 cwn TANKN VSS 15f
-cbp TANKN VSS {bottom_plate}
-cbn TANKP VSS {bottom_plate}
-cwgp GATEP VSS 3f
-cwgn GATEN VSS 3f
+cbp TANKN VSS 11.1f
+cbn TANKP VSS 11.1f
+cwgp GATEP VSS 5f
+cwgn GATEN VSS 5f
 cwt TAIL VSS 10f
 
 .ends vco_pair

@@ -1,5 +1,3 @@
-* vco_tail: tail mirror, trim legs, pair bias and buffer bias of dioptra-lc
-
 .subckt vco_tail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS VDD VSS
 
 * local inverters
@@ -16,26 +14,28 @@ xt3n T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd
 
 * mirror: 66.7 uA units of two 4 um fingers, 3 in the diode and 15 always on
 xdiode DIODE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdrop IREF DIODE VSS sky130_fd_pr__res_high_po w=1.41 l=10
+xdrop IREF DIODE VSS sky130_fd_pr__res_high_po w=1.41 l=8
 xfixed TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * trim legs of 2, 4, 8 and 16 units, switched at the gate
+* The gate line sits near 0.85 V, where a 1.8 V switch at ss, -40 C and 1.62 V is nearly off in both
+* halves (about 800 kohm), so the switches are low-threshold and 4 um wide.
 xleg0 TAIL GATE0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xleg1 TAIL GATE1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xleg2 TAIL GATE2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xleg3 TAIL GATE3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=32 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
-xsn0 IREF T0 GATE0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp0 IREF T0B GATE0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn0 IREF T0 GATE0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp0 IREF T0B GATE0 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff0 GATE0 T0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xsn1 IREF T1 GATE1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp1 IREF T1B GATE1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1 IREF T1 GATE1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp1 IREF T1B GATE1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff1 GATE1 T1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xsn2 IREF T2 GATE2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp2 IREF T2B GATE2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn2 IREF T2 GATE2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp2 IREF T2B GATE2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff2 GATE2 T2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xsn3 IREF T3 GATE3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp3 IREF T3B GATE3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn3 IREF T3 GATE3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp3 IREF T3B GATE3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff3 GATE3 T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * pair bias replica
@@ -43,11 +43,22 @@ xoff3 GATE3 T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.188
 * current density for T = 8. The triode device under it, driven from VBN, holds its source near
 * the tail voltage that the mirror needs, so VBN lands at that voltage plus the pair's own VGS.
 xref REPP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepd REPP REPP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrepo VBN REPP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepd REPP REPP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrepo VBN REPP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrepl VBN VBN REPS VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xreps REPS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreps REPS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcvbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* enable boost
+* After an enable edge VBN must charge each coupling capacitor of the pair by nearly 2 V, which
+* the replica current alone takes over 100 ns to do. For about 45 ns, until a slow copy of EN
+* crosses the inverter, four more units feed the replica mirror; the replica diode clamps VBN.
+xdly EN ENSLOW VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xcdly ENSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xbip BOOSTON ENSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbin BOOSTON ENSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xbsw REPP BOOSTON BOOST VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost BOOST IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * buffer bias, a filtered copy of the mirror gate
 xrnb IREF NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=10

@@ -6,7 +6,7 @@ xcouplep TANKP gatep sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcouplen TANKN gaten sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * varactors
-* l = 0.2 um puts the c-v midpoint at 0.9 to 1.0 V from ss to ff with the gate at 0 V
+* l = 0.2 um keeps the c-v midpoint between 0.84 and 1.03 V at every corner with the gate at 0 V
 * 200 um gives about 90 fF of differential range after the coupling loss
 xvaractorp VTUNE gatep VTUNE VDD sky130_fd_pr__pfet_01v8 w=200 l=0.2 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 xvaractorn VTUNE gaten VTUNE VDD sky130_fd_pr__pfet_01v8 w=200 l=0.2 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2

@@ -6,6 +6,7 @@
 .include ../../circuits/vco_tail.spice
 
 * supplies and reference
+* The reference has its own supply, so idd_ma is the blocks' own current.
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vref REFSUPPLY 0 {vdd}
@@ -32,7 +33,6 @@ xsinkp BUFOUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 ad=0.58 as=1.
 xsinkn BUFOUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 .control
-set units=degrees
 op
 let supply = v(vdd)
 set supply = $&supply

@@ -30,7 +30,7 @@ binphase inphase 0 v = {(i(vtankn) - i(vtankp)) / 2 * sin(2 * pi * frequency * t
 
 .control
 set frequency = 2.44e9
-set labels = ( 0p0 0p1 0p2 0p3 0p4 0p5 0p6 0p7 0p8 0p9 1p0 1p1 1p2 1p3 1p4 1p5 1p6 1p7 1p8 )
+set labels = ( vtune0p0 vtune0p1 vtune0p2 vtune0p3 vtune0p4 vtune0p5 vtune0p6 vtune0p7 vtune0p8 vtune0p9 vtune1p0 vtune1p1 vtune1p2 vtune1p3 vtune1p4 vtune1p5 vtune1p6 vtune1p7 vtune1p8 )
 
 * results live in a plot of their own, because every analysis opens a new one
 setplot new
@@ -53,9 +53,9 @@ setplot $results
 let index = 0
 foreach label $labels
   let value = c_ff[index]
-  echo "c_ff_vtune$label = $&value"
+  echo "c_ff_$label = $&value"
   let value = g_ms[index]
-  echo "g_ms_vtune$label = $&value"
+  echo "g_ms_$label = $&value"
   let index = index + 1
 end
 
@@ -93,7 +93,7 @@ echo "slope_ratio = $&ratio"
 * large-signal capacitance over the last four cycles
 let levels = vector(3) * 0.9
 let position = 0
-foreach label 0p0 0p9 1p8
+foreach label vtune0p0 vtune0p9 vtune1p8
   let level = {$results}.levels[{$results}.position]
   let {$results}.position = {$results}.position + 1
   alter vtunedrive dc = $&level
@@ -101,9 +101,9 @@ foreach label 0p0 0p9 1p8
   meas tran quadrature_sum integ v(quadrature) from=4.360656n to=6n
   meas tran inphase_sum integ v(inphase) from=4.360656n to=6n
   let value = 2 * quadrature_sum / 1.639344e-9 / (2 * pi * $frequency * 0.5) * 1e15
-  echo "c_large_ff_vtune$label = $&value"
+  echo "c_large_ff_$label = $&value"
   let value = 2 * inphase_sum / 1.639344e-9 / 0.5 * 1e3
-  echo "g_large_ms_vtune$label = $&value"
+  echo "g_large_ms_$label = $&value"
 end
 .endc
 

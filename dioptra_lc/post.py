@@ -1,0 +1,220 @@
+"""Figures of the oscillator benches, from the waveforms and tables that each deck writes.
+
+A bench whose tank has not settled prints no figure and exits non-zero, so that a dead or ringing
+tank never passes.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from dioptra_lc import leeson, measure
+from dioptra_lc.measure import MeasureError
+
+WINDOW = measure.WINDOW
+
+
+def _folder(args):
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: give --dir or run under signoff, which sets SIGNOFF_DIR")
+    return pathlib.Path(folder)
+
+
+def _vdd(args):
+    value = args.vdd or os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasureError("no supply voltage: give --vdd or run under signoff, which sets SIGNOFF_VDD")
+    return float(value)
+
+
+def _temp(args):
+    value = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise MeasureError("no temperature: give --temp or run under signoff, which sets SIGNOFF_TEMP")
+    return float(value)
+
+
+def _show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def toggles(t, v, low, high, start, stop):
+    """1 when the signal crosses both thresholds on every cycle in the window, else 0."""
+    t, v = t[(t >= start) & (t <= stop)], v[(t >= start) & (t <= stop)]
+    state, swings = None, 0
+    for value in v:
+        if value < low and state != "low":
+            swings += state is not None
+            state = "low"
+        elif value > high and state != "high":
+            swings += state is not None
+            state = "high"
+    return swings
+
+
+def whole(args):
+    table = measure.read_table(_folder(args) / "whole.txt",
+                               ["time", "vtank", "vdivp", "vdivn", "outp", "outn", "ndivp", "ndivn", "isupply"])
+    t, vdd = table["time"], _vdd(args)
+    freq, amp = measure.oscillation(t, table["vtank"])
+    end = t[-1]
+    start = end - WINDOW
+    inside = t >= start
+    cycles = freq * WINDOW
+
+    # the run's steps are uneven, so averages are integrals over the window
+    def mean(name):
+        return np.trapezoid(table[name][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+
+    swings = [toggles(t, table[name], 0.2 * vdd, 0.8 * vdd, start, end) for name in ("ndivp", "ndivn")]
+    figures = {
+        "f_ghz": freq / 1e9,
+        "amp_vpk": amp,
+        "div_vpk": measure.amplitude(t, table["vdivp"] - table["vdivn"], start, end),
+        "outp_dc": mean("outp"),
+        "outn_dc": mean("outn"),
+        "power_mw": abs(mean("isupply")) * vdd * 1e3,
+        # two edges a cycle, with one cycle of slack at the window's ends
+        "div_toggles": float(min(swings) >= 2 * cycles - 2),
+    }
+    _show(figures)
+
+
+def startup(args):
+    table = measure.read_table(_folder(args) / "startup.txt", ["time", "vtank"])
+    t, v = table["time"], table["vtank"]
+    _, amp = measure.oscillation(t, v)
+    _show({"t90_ns": measure.t90(t, v, args.edge) * 1e9, "amp_vpk": amp})
+
+
+def _points(folder, prefix):
+    found = sorted(folder.glob(f"{prefix}_*.txt"))
+    if not found:
+        raise MeasureError(f"the deck wrote no {prefix}_*.txt in {folder}")
+    return found
+
+
+def tuning(args):
+    folder = _folder(args)
+    band, tune = {}, {}
+    for path in _points(folder, "tune"):
+        _, code, volts = path.stem.split("_")
+        table = measure.read_table(path, ["time", "vtank"])
+        try:
+            freq, _ = measure.oscillation(table["time"], table["vtank"], window=args.window)
+        except MeasureError as error:
+            raise MeasureError(f"bank code {code} at VTUNE {volts}: {error}") from None
+        if code == "mid":
+            tune[float(volts)] = freq
+        else:
+            band.setdefault(int(code), []).append(freq)
+    figures = measure.tuning_figures(band)
+    here, peak, ratio = measure.kvco_ratio(list(tune), list(tune.values()))
+    _show({
+        "f_low_ghz": figures["f_low_hz"] / 1e9,
+        "f_high_ghz": figures["f_high_hz"] / 1e9,
+        "overlap_mhz": figures["overlap_hz"] / 1e6,
+        "worst_code": figures["worst_code"],
+        "kvco_mhz_v": here / 1e6,
+        "kvco_peak_mhz_v": peak / 1e6,
+        "kvco_ratio": ratio,
+    })
+
+
+def _admittance(path):
+    """Frequency and complex admittance columns of an AC table: freq, then real and imaginary parts."""
+    table = measure.read_table(path)
+    names = list(table)
+    frequency = table[names[0]]
+    return frequency, {name: table[name] for name in names[1:]}
+
+
+def phase_noise(args):
+    folder, temp_k = _folder(args), _temp(args) + 273.15
+    wave = measure.read_table(folder / "pn_tran.txt", ["time", "vtank"])
+    f0, vpk = measure.oscillation(wave["time"], wave["vtank"])
+
+    # tank with every load on it, the core's negative conductance taken out
+    ac = measure.read_table(folder / "pn_ac.txt", ["frequency", "gload", "bload", "goff", "bcore"])
+    frequency = ac["frequency"]
+    conductance = np.interp(f0, frequency, ac["gload"] + ac["goff"])
+    susceptance = ac["bload"] + ac["bcore"]
+    slope = np.interp(f0, frequency, np.gradient(susceptance, 2 * math.pi * frequency))
+    rp = 1 / conductance
+    ql = leeson.loaded_q(f0, slope, conductance)
+
+    # core noise at the bias where its negative conductance equals the tank's loss
+    bias = measure.read_table(folder / "pn_bias.txt", ["scale", "gnet"])
+    scale, gnet = bias["scale"], bias["gnet"]
+    order = np.argsort(scale)
+    scale, gnet = scale[order], gnet[order]
+    if not (gnet.min() < 0 < gnet.max()):
+        raise MeasureError(f"the net conductance never crosses zero over the bias sweep ({gnet.min():.3g} to {gnet.max():.3g} S)")
+    crossing = int(np.nonzero(np.diff(np.sign(gnet)))[0][0])
+    share = -gnet[crossing] / (gnet[crossing + 1] - gnet[crossing])
+    balance = scale[crossing] + share * (scale[crossing + 1] - scale[crossing])
+    noise = {}
+    for path in _points(folder, "pn_noise"):
+        table = measure.read_table(path, ["frequency", "inoise_diff", "inoise_tail"])
+        noise[float(path.stem.split("_")[-1])] = table
+    scales = sorted(noise)
+    low = max([value for value in scales if value <= balance], default=None)
+    high = min([value for value in scales if value >= balance], default=None)
+    if low is None or high is None:
+        raise MeasureError(f"the balance point {balance:.3g} lies outside the noise runs {scales}")
+    weight = 0.0 if high == low else (balance - low) / (high - low)
+
+    def density(name, at):
+        values = [float(np.interp(at, noise[key]["frequency"], noise[key][name] ** 2)) for key in (low, high)]
+        return values[0] + weight * (values[1] - values[0])
+
+    core_density = density("inoise_diff", f0)
+    tail_density = density("inoise_tail", 2 * f0)
+    f_core, f_tail = leeson.noise_factor(core_density, conductance, temp_k, tail_density)
+    factor = f_core + f_tail
+    spectrum = noise[low]
+    white = float(np.interp(args.white, spectrum["frequency"], spectrum["inoise_diff"] ** 2))
+    fc = leeson.flicker_corner(spectrum["frequency"], spectrum["inoise_diff"] ** 2, white)
+    ps = leeson.signal_power(vpk, rp)
+    print("note: phase noise is a Leeson estimate from transient, AC and .noise runs, not a periodic noise analysis")
+    _show({
+        "pn_1mhz_dbc": leeson.phase_noise(1e6, f0, factor, ql, ps, fc, temp_k),
+        "f0_ghz": f0 / 1e9,
+        "vpk": vpk,
+        "ps_dbm": 10 * math.log10(ps * 1e3),
+        "rp_ohm": rp,
+        "ql": ql,
+        "noise_factor": factor,
+        "f_core": f_core,
+        "f_tail": f_tail,
+        "fc_khz": fc / 1e3,
+        "balance_scale": balance,
+    })
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["whole", "startup", "tuning", "phase_noise"])
+    parser.add_argument("--dir")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--edge", type=float, default=5e-9, help="enable edge of the startup bench, s")
+    parser.add_argument("--window", type=float, default=WINDOW, help="settling window of the tuning bench, s")
+    parser.add_argument("--white", type=float, default=100e6, help="frequency of the white noise level, Hz")
+    args = parser.parse_args(argv)
+    try:
+        {"whole": whole, "startup": startup, "tuning": tuning, "phase_noise": phase_noise}[args.bench](args)
+    except (MeasureError, leeson.EstimateError) as error:
+        print(f"no figures: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
