@@ -127,12 +127,13 @@ def tuning(args):
     })
 
 
-def _admittance(path):
-    """Frequency and complex admittance columns of an AC table: freq, then real and imaginary parts."""
-    table = measure.read_table(path)
-    names = list(table)
-    frequency = table[names[0]]
-    return frequency, {name: table[name] for name in names[1:]}
+def _scaled(folder, prefix, column):
+    """{bias scale: (frequency, column)} from the files PREFIX_PERMILLE.txt of the bias sweep."""
+    found = {}
+    for path in _points(folder, prefix):
+        table = measure.read_table(path, ["frequency", column])
+        found[int(path.stem.split("_")[-1]) / 1000] = (table["frequency"], table[column])
+    return found
 
 
 def phase_noise(args):
@@ -140,47 +141,42 @@ def phase_noise(args):
     wave = measure.read_table(folder / "pn_tran.txt", ["time", "vtank"])
     f0, vpk = measure.oscillation(wave["time"], wave["vtank"])
 
-    # tank with every load on it, the core's negative conductance taken out
-    ac = measure.read_table(folder / "pn_ac.txt", ["frequency", "gload", "bload", "goff", "bcore"])
-    frequency = ac["frequency"]
-    conductance = np.interp(f0, frequency, ac["gload"] + ac["goff"])
-    susceptance = ac["bload"] + ac["bcore"]
-    slope = np.interp(f0, frequency, np.gradient(susceptance, 2 * math.pi * frequency))
+    # tank with every load on it: loss with the pair cut, susceptance with the core biased
+    on = measure.read_table(folder / "pn_ac_on.txt", ["frequency", "gload", "bload", "bcore"])
+    off = measure.read_table(folder / "pn_ac_off.txt", ["frequency", "goff"])
+    frequency = on["frequency"]
+    if not np.array_equal(frequency, off["frequency"]):
+        raise MeasureError("the two AC runs of the tank do not share their frequencies")
+    if not frequency[0] < f0 < frequency[-1]:
+        raise MeasureError(f"the carrier at {f0 / 1e9:.4g} GHz lies outside the AC sweep")
+    conductance = float(np.interp(f0, frequency, on["gload"] + off["goff"]))
+    slope = np.gradient(on["bload"] + on["bcore"], 2 * math.pi * frequency)
+    ql = leeson.loaded_q(f0, float(np.interp(f0, frequency, slope)), conductance)
     rp = 1 / conductance
-    ql = leeson.loaded_q(f0, slope, conductance)
 
-    # core noise at the bias where its negative conductance equals the tank's loss
-    bias = measure.read_table(folder / "pn_bias.txt", ["scale", "gnet"])
-    scale, gnet = bias["scale"], bias["gnet"]
-    order = np.argsort(scale)
-    scale, gnet = scale[order], gnet[order]
-    if not (gnet.min() < 0 < gnet.max()):
-        raise MeasureError(f"the net conductance never crosses zero over the bias sweep ({gnet.min():.3g} to {gnet.max():.3g} S)")
-    crossing = int(np.nonzero(np.diff(np.sign(gnet)))[0][0])
-    share = -gnet[crossing] / (gnet[crossing + 1] - gnet[crossing])
-    balance = scale[crossing] + share * (scale[crossing + 1] - scale[crossing])
-    noise = {}
-    for path in _points(folder, "pn_noise"):
-        table = measure.read_table(path, ["frequency", "inoise_diff", "inoise_tail"])
-        noise[float(path.stem.split("_")[-1])] = table
-    scales = sorted(noise)
-    low = max([value for value in scales if value <= balance], default=None)
-    high = min([value for value in scales if value >= balance], default=None)
-    if low is None or high is None:
-        raise MeasureError(f"the balance point {balance:.3g} lies outside the noise runs {scales}")
-    weight = 0.0 if high == low else (balance - low) / (high - low)
+    # bias scale where the core's negative conductance equals the tank's loss
+    net = _scaled(folder, "pn_net", "gnet")
+    scales = sorted(net)
+    gnet = np.array([float(np.interp(f0, *net[scale])) for scale in scales])
+    change = np.nonzero(np.diff(np.sign(gnet)))[0]
+    if len(change) != 1:
+        raise MeasureError(f"the net conductance must change sign once over the bias sweep, not {len(change)} times")
+    low, high = scales[change[0]], scales[change[0] + 1]
+    share = -gnet[change[0]] / (gnet[change[0] + 1] - gnet[change[0]])
+    balance = low + share * (high - low)
 
-    def density(name, at):
-        values = [float(np.interp(at, noise[key]["frequency"], noise[key][name] ** 2)) for key in (low, high)]
-        return values[0] + weight * (values[1] - values[0])
+    diff = _scaled(folder, "pn_diff", "inoise")
+    tail = _scaled(folder, "pn_tail", "inoise")
 
-    core_density = density("inoise_diff", f0)
-    tail_density = density("inoise_tail", 2 * f0)
-    f_core, f_tail = leeson.noise_factor(core_density, conductance, temp_k, tail_density)
+    def density(runs, at):
+        ends = [float(np.interp(at, runs[scale][0], runs[scale][1] ** 2)) for scale in (low, high)]
+        return ends[0] + share * (ends[1] - ends[0])
+
+    f_core, f_tail = leeson.noise_factor(density(diff, f0), conductance, temp_k, density(tail, 2 * f0))
     factor = f_core + f_tail
-    spectrum = noise[low]
-    white = float(np.interp(args.white, spectrum["frequency"], spectrum["inoise_diff"] ** 2))
-    fc = leeson.flicker_corner(spectrum["frequency"], spectrum["inoise_diff"] ** 2, white)
+    spectrum_frequency, spectrum = diff[low if share < 0.5 else high]
+    white = float(np.interp(args.white, spectrum_frequency, spectrum ** 2))
+    fc = leeson.flicker_corner(spectrum_frequency, spectrum ** 2, white)
     ps = leeson.signal_power(vpk, rp)
     print("note: phase noise is a Leeson estimate from transient, AC and .noise runs, not a periodic noise analysis")
     _show({

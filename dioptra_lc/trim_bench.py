@@ -1,0 +1,101 @@
+"""The production trim procedure, run on ngspice measurements of the macro at one corner.
+
+Each measurement simulates the whole bench's circuit at the codes that the procedure asks for, under
+the models and netlist that signoff hands over in $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from dioptra_lc import measure, trim
+from dioptra_lc.spice import INIT
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "benches" / "whole.sp"
+STOP = "30n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def deck(bank, tail, header, netlist):
+    text = TEMPLATE.read_text()
+    body = text.split("\n", 1)[1].split(".save")[0]
+    body = re.sub(r"(?im)^\.(lib|temp|param vdd)\b.*$", "", body)
+    body = re.sub(r"(?im)^\.include\s+(\S+)", lambda m: f".include {(TEMPLATE.parent / m[1]).resolve()}", body)
+    for bit in range(5):
+        level = "{vdd}" if bank >> bit & 1 else "0"
+        body = re.sub(rf"(?im)^vb{bit} (\S+) 0 .*$", rf"vb{bit} \1 0 {level}", body)
+    for bit in range(4):
+        level = "{vdd}" if tail >> bit & 1 else "0"
+        body = re.sub(rf"(?im)^vt{bit} (\S+) 0 .*$", rf"vt{bit} \1 0 {level}", body)
+    lines = [
+        f"* trim measurement at B = {bank}, T = {tail}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        body,
+        ".save v(xdut.tankp) v(xdut.tankn)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {STOP} 0 4p",
+        "let vtank = v(xdut.tankp) - v(xdut.tankn)",
+        f"wrdata tank_{bank}_{tail}.txt vtank",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(bank, tail, folder, header, netlist):
+    name = f"trim_{bank}_{tail}"
+    (folder / f"{name}.sp").write_text(deck(bank, tail, header, netlist))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", text):
+        raise SimulationError(f"ngspice failed at B = {bank}, T = {tail}; see {folder / name}.log")
+    table = measure.read_table(folder / f"tank_{bank}_{tail}.txt", ["time", "vtank"])
+    return table["time"], table["vtank"]
+
+
+def main():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"trim bench: {missing} is not set; run it through signoff", file=sys.stderr)
+        return 2
+    if not (folder / ".spiceinit").exists():
+        (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
+
+    def measured(bank, tail):
+        t, v = simulate(bank, tail, folder, header, netlist)
+        try:
+            freq, amp = measure.oscillation(t, v)
+        except measure.MeasureError as error:
+            print(f"measured at bank {bank}, tail {tail}: {error}")
+            return float("nan"), 0.0
+        print(f"measured at bank {bank}, tail {tail}: {freq / 1e9:.5f} GHz, {amp:.4f} V")
+        return freq, amp
+
+    try:
+        result = trim.trim(measured)
+    except (SimulationError, trim.TrimError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+    print(f"bank_code = {result.bank}")
+    print(f"tail_code = {result.tail}")
+    print(f"freq_error_pct = {abs(result.error_pct):.4f}")
+    print(f"amp_vpk = {result.amp_vpk:.4f}")
+    print(f"measurements = {result.measurements}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
