@@ -1,6 +1,5 @@
 coil pi-model, differential inductance and Q at 2.44 GHz
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .include ../circuits/coil.spice
 
 vp tankp 0 dc 0 ac 0.5

@@ -1,7 +1,6 @@
 * dioptra-lc start-up margin: small-signal admittance of core and tank at mid codes
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .include ../circuits/dioptra_lc.spice
 .include divider_load.spice
 

@@ -1,7 +1,6 @@
 * dioptra-lc tuning range over every bank code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .include ../circuits/dioptra_lc.spice
 .include divider_load.spice
 

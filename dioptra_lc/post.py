@@ -16,6 +16,7 @@ from dioptra_lc import leeson, measure
 from dioptra_lc.measure import MeasureError
 
 WINDOW = measure.WINDOW
+MID_CODE = 16
 
 
 def _folder(args):
@@ -104,16 +105,17 @@ def tuning(args):
     folder = _folder(args)
     band, tune = {}, {}
     for path in _points(folder, "tune"):
-        _, code, volts = path.stem.split("_")
+        _, code, millivolts = path.stem.split("_")
+        volts = int(millivolts) / 1000
         table = measure.read_table(path, ["time", "vtank"])
         try:
             freq, _ = measure.oscillation(table["time"], table["vtank"], window=args.window)
         except MeasureError as error:
-            raise MeasureError(f"bank code {code} at VTUNE {volts}: {error}") from None
-        if code == "mid":
-            tune[float(volts)] = freq
-        else:
+            raise MeasureError(f"bank code {code} at VTUNE {volts:g} V: {error}") from None
+        if code != "mid":
             band.setdefault(int(code), []).append(freq)
+        if code in ("mid", str(MID_CODE)):
+            tune[volts] = freq
     figures = measure.tuning_figures(band)
     here, peak, ratio = measure.kvco_ratio(list(tune), list(tune.values()))
     _show({

@@ -2,7 +2,9 @@
 
 The bank is searched first at T = 8, then the least T that gives the target amplitude at that bank
 code, then both neighbouring bank codes at the final T. Trimming current first would leave the
-amplitude on its limit once the bank moves, because a higher bank code lowers the tank's Rp.
+amplitude on its limit once the bank moves, because a higher bank code lowers the tank's Rp. The
+tail current also pulls the frequency by up to half a bank step, so a neighbour that falls short of
+the target amplitude at the final T is measured again one T higher until it reaches it.
 """
 
 import argparse
@@ -93,15 +95,20 @@ class Trim:
         for code in (bank - 1, bank, bank + 1):
             if not 0 <= code < 1 << BANK_BITS:
                 continue
-            freq, amp = self.read(code, tail)
+            # the tail current pulls the frequency, so a neighbour short of the amplitude gets more current
+            level = tail
+            freq, amp = self.read(code, level)
+            while amp < self.target_vpk and level < TAIL_CODES - 1:
+                level += 1
+                freq, amp = self.read(code, level)
             if amp < self.target_vpk:
                 continue
             error = abs(freq - self.target_hz)
             if best is None or error < best[0]:
-                best = (error, code, freq, amp)
+                best = (error, code, level, freq, amp)
         if best is None:
-            raise TrimError(f"no bank code near B = {bank} gives {self.target_vpk} V at T = {tail}")
-        _, code, freq, amp = best
+            raise TrimError(f"no bank code near B = {bank} gives {self.target_vpk} V")
+        _, code, tail, freq, amp = best
         error_pct = 100 * (freq - self.target_hz) / self.target_hz
         if abs(error_pct) > LIMIT_PCT:
             raise TrimError(f"final check failed: B = {code}, T = {tail} lands {error_pct:+.3f}% from the target")

@@ -136,3 +136,18 @@ def test_command_line_on_a_short_file(capsys):
 def test_command_line_on_a_missing_file(tmp_path, capsys):
     assert trim.main([str(tmp_path / "absent.txt")]) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+def test_a_neighbour_short_of_amplitude_gets_more_current():
+    # the tail pulls the frequency up as it falls, so the code below the searched one is closest,
+    # but at the searched tail code it gives 0.547 V; one code more current brings it over 0.55 V
+    table = {
+        (16, 8): (2.2913e9, 0.708), (8, 8): (2.4107e9, 0.783), (4, 8): (2.4777e9, 0.827),
+        (6, 8): (2.4435e9, 0.804), (7, 8): (2.4269e9, 0.793), (6, 15): (2.4319e9, 1.118),
+        (6, 7): (2.4454e9, 0.756), (6, 3): (2.4529e9, 0.555), (6, 1): (2.4546e9, 0.446),
+        (6, 2): (2.4542e9, 0.502), (5, 3): (2.4700e9, 0.563), (7, 3): (2.4360e9, 0.547),
+        (7, 4): (2.4355e9, 0.600),
+    }
+    result = trim.trim(lambda bank, tail: table[bank, tail])
+    assert (result.bank, result.tail) == (7, 4)
+    assert result.error_pct == pytest.approx(100 * (2.4355e9 - 2.44e9) / 2.44e9)
