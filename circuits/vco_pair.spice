@@ -1,10 +1,12 @@
 .subckt vco_pair TANKP TANKN TAIL VBN VDD VSS
 
 * pmos pair, dc cross-coupled, 32 fingers of 5 um each side
+* gm/ID 11 at 1 mA (6.3 uA/um), pfet_01v8 slow_cold table, L 0.15; 200 um bought 0.5 mS for 40 fF more
 xpp TANKP TANKN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=32 ad=0.725 as=0.77 pd=5.29 ps=5.62
 xpn TANKN TANKP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=32 ad=0.725 as=0.77 pd=5.29 ps=5.62
 
 * nmos pair on the tail, 20 fingers of 5 um each side
+* gm/ID 19.7 at 1 mA (9.5 uA/um), nfet_01v8_lvt slow_cold table, L 0.15
 xnp TANKP GATEP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=0.725 as=0.7975 pd=5.29 ps=5.82
 xnn TANKN GATEN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=0.725 as=0.7975 pd=5.29 ps=5.82
 

@@ -1,6 +1,6 @@
 .subckt vco_tail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS VDD VSS
 
-* local inverters
+* local inverters, minimum drive for gate lines only
 xenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xt0p T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -13,6 +13,7 @@ xt3p T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.
 xt3n T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * mirror: 66.7 uA units of two 4 um fingers, 3 in the diode and 15 always on
+* gm/ID 12 and vdsat 0.12 V at 8.3 uA/um, nfet_01v8 slow_cold table, L 0.5 for output resistance
 xdiode DIODE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdrop IREF DIODE VSS sky130_fd_pr__res_high_po w=1.41 l=8
 xfixed TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30 ad=0.58 as=1.16 pd=4.29 ps=8.58
