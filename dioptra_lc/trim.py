@@ -37,6 +37,16 @@ class Result:
     error_pct: float
     measurements: int
 
+    def report(self):
+        """The figures as 'name = number' lines; the error is printed as its magnitude."""
+        return "\n".join([
+            f"bank_code = {self.bank}",
+            f"tail_code = {self.tail}",
+            f"freq_error_pct = {abs(self.error_pct):.4f}",
+            f"amp_vpk = {self.amp_vpk:.4f}",
+            f"measurements = {self.measurements}",
+        ])
+
 
 class Trim:
     def __init__(self, measure, target_hz=TARGET_HZ, target_vpk=TARGET_VPK):
@@ -164,10 +174,7 @@ def main(argv=None):
     except TrimError as error:
         print(f"trim error: {error}", file=sys.stderr)
         return 1
-    print(f"bank_code = {result.bank}")
-    print(f"tail_code = {result.tail}")
-    print(f"freq_error_pct = {abs(result.error_pct):.4f}")
-    print(f"amp_vpk = {result.amp_vpk:.4f}")
+    print(result.report())
     return 0
 
 

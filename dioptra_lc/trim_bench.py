@@ -89,11 +89,7 @@ def main():
     except (SimulationError, trim.TrimError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
-    print(f"bank_code = {result.bank}")
-    print(f"tail_code = {result.tail}")
-    print(f"freq_error_pct = {abs(result.error_pct):.4f}")
-    print(f"amp_vpk = {result.amp_vpk:.4f}")
-    print(f"measurements = {result.measurements}")
+    print(result.report())
     return 0
 
 
