@@ -69,7 +69,8 @@ Mid codes are B = 16, T = 8 and VTUNE = 0.9 V.
 ## Results
 
 All figures come from the schematic (estimated wire loads, no extraction) in one run of
-`signoff run signoff/dioptra_lc.toml -j 8` on 2026-12-24. The corners are tt (1.8 V, 27 C),
+`signoff run signoff/dioptra_lc.toml -j 8` on 2026-12-24; the CI run of `.ci/run` on a clean clone
+the same day printed the same values. The corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low).
 Phase noise is a Leeson estimate from transient, AC and .noise runs, because ngspice has no periodic
 noise analysis.
@@ -168,4 +169,5 @@ of the run above, with 8 runs at once on 8 cores:
 | margin | 1 | under 10 s |
 | coil | 1 | about 1 s |
 
-The whole configuration took 10 min 21 s of wall time and 71 core-minutes on 8 cores.
+The whole configuration took 10 min 21 s of wall time and 71 core-minutes on 8 cores. `.ci/run` on a
+clean clone, tests included, took 604 s of wall time on 8 cores.
