@@ -4,9 +4,7 @@ make gmid writes gmid/DEVICE_CORNER.csv; the circuits are sized from those table
 """
 
 import argparse
-import os
 import pathlib
-import subprocess
 import sys
 import tempfile
 
@@ -61,12 +59,11 @@ def sweep(corner):
     process, temp, vdd = CORNERS[corner]
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder)
-        spice.write_init(path)
         (path / "gmid.sp").write_text(deck(process, temp, vdd))
-        done = subprocess.run(["ngspice", "-b", "gmid.sp"], cwd=path, capture_output=True, text=True)
+        spice.run(path / "gmid.sp")
         table = path / "table.txt"
-        if done.returncode != 0 or not table.exists():
-            raise RuntimeError(f"gm/ID sweep at {corner} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        if not table.exists():
+            raise RuntimeError(f"gm/ID sweep at {corner} wrote no table")
         return _columns(table.read_text())
 
 

@@ -36,27 +36,18 @@ def write_init(folder):
     pathlib.Path(folder, ".spiceinit").write_text("\n".join(INIT) + "\n")
 
 
-def run(deck_path, minutes=10):
-    """Run ngspice in the deck's folder and return its output; a failure raises."""
+def run(deck_path, minutes=10, log=None):
+    """Run ngspice in the deck's folder and return its output; a failure raises, and log keeps the output."""
     deck_path = pathlib.Path(deck_path)
     write_init(deck_path.parent)
     done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True,
                           text=True, timeout=minutes * 60)
     text = done.stdout + done.stderr
+    if log:
+        pathlib.Path(log).write_text(text)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", text):
         raise RuntimeError(f"ngspice failed on {deck_path}:\n{text[-3000:]}")
     return text
-
-
-def values(text):
-    """The last value printed as 'name = number' for each name."""
-    found = {}
-    for name, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text):
-        try:
-            found[name.lower()] = float(number)
-        except ValueError:
-            continue
-    return found
 
 
 CORNERS = {

@@ -7,11 +7,9 @@ the models and netlist that signoff hands over in $SIGNOFF_HEADER and $SIGNOFF_N
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
-from dioptra_lc import measure, trim
-from dioptra_lc.spice import INIT
+from dioptra_lc import measure, spice, trim
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "whole.sp"
@@ -54,11 +52,10 @@ def deck(bank, tail, header, netlist):
 def simulate(bank, tail, folder, header, netlist):
     name = f"trim_{bank}_{tail}"
     (folder / f"{name}.sp").write_text(deck(bank, tail, header, netlist))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", text):
-        raise SimulationError(f"ngspice failed at B = {bank}, T = {tail}; see {folder / name}.log")
+    try:
+        spice.run(folder / f"{name}.sp", minutes=30, log=folder / f"{name}.log")
+    except RuntimeError:
+        raise SimulationError(f"ngspice failed at B = {bank}, T = {tail}; see {folder / name}.log") from None
     table = measure.read_table(folder / f"tank_{bank}_{tail}.txt", ["time", "vtank"])
     return table["time"], table["vtank"]
 
@@ -71,8 +68,6 @@ def main():
     except KeyError as missing:
         print(f"trim bench: {missing} is not set; run it through signoff", file=sys.stderr)
         return 2
-    if not (folder / ".spiceinit").exists():
-        (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
 
     def measured(bank, tail):
         t, v = simulate(bank, tail, folder, header, netlist)
