@@ -170,4 +170,4 @@ of the run above, with 8 runs at once on 8 cores:
 | coil | 1 | about 1 s |
 
 The whole configuration took 10 min 21 s of wall time and 71 core-minutes on 8 cores. `.ci/run` on a
-clean clone, tests included, took 604 s of wall time on 8 cores.
+clean clone, tests included, took 604 s and 625 s of wall time on 8 cores in two runs.
