@@ -4,51 +4,17 @@
 .include ../circuits/dioptra_lc.spice
 .include divider_load.spice
 
-* supplies, the divider on its own
-vsupply vdd 0 {vdd}
-vdivider vddd 0 {vdd}
-
-* 200 uA reference with its source's output resistance, counted in the macro's supply
-iref vdd iref 200u
-rref vdd iref 1meg
-
-* mid codes B = 16, T = 8 through the drivers' output resistance
-venable en_drive 0 {vdd}
-vb4 b4_drive 0 {vdd}
-vb3 b3_drive 0 0
-vb2 b2_drive 0 0
-vb1 b1_drive 0 0
-vb0 b0_drive 0 0
-vt3 t3_drive 0 {vdd}
-vt2 t2_drive 0 0
-vt1 t1_drive 0 0
-vt0 t0_drive 0 0
-renable en_drive en 1k
-rb4 b4_drive b4 1k
-rb3 b3_drive b3 1k
-rb2 b2_drive b2 1k
-rb1 b1_drive b1 1k
-rb0 b0_drive b0 1k
-rt3 t3_drive t3 1k
-rt2 t2_drive t2 1k
-rt1 t1_drive t1 1k
-rt0 t0_drive t0 1k
-
-* loop filter holding mid-tune
-vtune tune_drive 0 0.9
-rtune tune_drive vtune 1k
-ctune vtune 0 10p
+.param bank=16 tail=8 tune=0.9 enable=1
+.include harness.spice
 
 * the macro taken apart at the core's tank ports, which the sense sources measure
 xcore corep coren vtune b4 b3 b2 b1 b0 t3 t2 t1 t0 iref en nbias vdd 0 vco_core
 vsensep corep tankp 0
 vsensen coren tankn 0
-xcoil tankp tankn 0 coil
+xcoil coilp coiln 0 coil
 xbufferp tankp outp nbias en vdd 0 vco_buffer
 xbuffern tankn outn nbias en vdd 0 vco_buffer
-xwiring tankp tankn nbias 0 dioptra_lc_wiring
-xdividerp outp ndivp vddd 0 divider_load
-xdividern outn ndivn vddd 0 divider_load
+xwiring tankp tankn coilp coiln nbias 0 dioptra_lc_wiring
 
 * unit differential test current into the tank
 iinject tankn tankp dc 0 ac 1

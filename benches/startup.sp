@@ -1,72 +1,56 @@
-* dioptra-lc start-up from an enable edge with a 1 mV imbalance, mid codes
+* dioptra-lc start-up from a first enable edge and from a re-enable, each with a 1 mV imbalance, mid codes
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../circuits/dioptra_lc.spice
 .include divider_load.spice
 
-* supplies, the divider on its own
-vsupply vdd 0 {vdd}
-vdivider vddd 0 {vdd}
-
-* 200 uA reference with its source's output resistance, counted in the macro's supply
-iref vdd iref 200u
-rref vdd iref 1meg
-
-* mid codes B = 16, T = 8 through the drivers' output resistance
-venable en_drive 0 pulse(0 {vdd} 5n 100p 100p 1 2)
-vb4 b4_drive 0 {vdd}
-vb3 b3_drive 0 0
-vb2 b2_drive 0 0
-vb1 b1_drive 0 0
-vb0 b0_drive 0 0
-vt3 t3_drive 0 {vdd}
-vt2 t2_drive 0 0
-vt1 t1_drive 0 0
-vt0 t0_drive 0 0
-renable en_drive en 1k
-rb4 b4_drive b4 1k
-rb3 b3_drive b3 1k
-rb2 b2_drive b2 1k
-rb1 b1_drive b1 1k
-rb0 b0_drive b0 1k
-rt3 t3_drive t3 1k
-rt2 t2_drive t2 1k
-rt1 t1_drive t1 1k
-rt0 t0_drive t0 1k
-
-* loop filter holding mid-tune
-vtune tune_drive 0 0.9
-rtune tune_drive vtune 1k
-ctune vtune 0 10p
+.param bank=16 tail=8 tune=0.9 enable=0
+.include harness.spice
 
 xdut vdd 0 en iref vtune b4 b3 b2 b1 b0 t3 t2 t1 t0 outp outn dioptra_lc
-xdividerp outp ndivp vddd 0 divider_load
-xdividern outn ndivn vddd 0 divider_load
 
-* 1 mV differential imbalance: 2.1 fC into the 2.1 pF tank, timed by the deck
-ikick xdut.tankn xdut.tankp pulse(0 21.3u 1 10p 10p 90p 1 1)
+* 1 mV differential imbalance after each enable edge: 2.1 fC into the 2.1 pF tank, timed by the deck
+ikickfirst xdut.tankn xdut.tankp pulse(0 21.3u 1 10p 10p 90p 1 1)
+ikickagain xdut.tankn xdut.tankp pulse(0 21.3u 1 10p 10p 90p 1 1)
 
 .save v(xdut.tankp) v(xdut.tankn) i(vsupply)
+.save v(xdut.xcore.vbn) v(xdut.nbias) v(xdut.xbufferp.bias) v(xdut.xcore.xpair.gatep) v(xdut.xcore.xvaractor.gatep)
+.save v(xdut.xcore.xbank.voff) v(xdut.xcore.xbank.von) v(xdividerp.input) v(xdut.xcore.tail)
 .control
 set wr_singlescale
 set wr_vecnames
 
-* bias alone: when the supply current first reaches 90% of its settled value
-tran 20p 100n 0 100p
+* a first edge at 5 ns from a long disable, then EN low for 30 ns and a second edge at 185 ns
+let high = @vsupply[dc]
+alter @venable[pwl] = [ 0 0 5n 0 5.1n $&high 155n $&high 155.1n 0 185n 0 185.1n $&high ]
+
+* bias alone: when the supply current reaches 90% of its settled value after each edge
+tran 20p 280n 0 100p
 let isupply = abs(i(vsupply))
-meas tran isettled avg isupply from=90n to=100n
+meas tran isettled avg isupply from=140n to=150n
 let late = isupply ge (0.9 * isettled)
-let after = time ge 5.1n
-let candidates = time + 1 * (1 - late * after)
-let tkick = vecmin(candidates)
-set keep_kick = "$&tkick"
-echo kick delivered at $keep_kick s
+let first = vecmin(time + 1 * (1 - late * (time ge 5.1n)))
+let again = vecmin(time + 1 * (1 - late * (time ge 185.1n)))
+set keep_first = "$&first"
+set keep_again = "$&again"
+echo kicks delivered at $keep_first s and $keep_again s
 destroy all
 
-* the same edge, with the kick when the tail has its current
-alter @ikick[pulse] = [ 0 21.3u $keep_kick 10p 10p 90p 1 1 ]
-tran 4p 250n 0 5p
+* the same edges, with the kicks when the tail has its current
+alter @ikickfirst[pulse] = [ 0 21.3u $keep_first 10p 10p 90p 1 1 ]
+alter @ikickagain[pulse] = [ 0 21.3u $keep_again 10p 10p 90p 1 1 ]
+tran 5p 435n 0 5p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
-wrdata startup.txt vtank
+let vcommon = (v(xdut.tankp) + v(xdut.tankn)) / 2
+let vbn = v(xdut.xcore.vbn)
+let nbias = v(xdut.nbias)
+let buffer_bias = v(xdut.xbufferp.bias)
+let pair_gate = v(xdut.xcore.xpair.gatep)
+let varactor_gate = v(xdut.xcore.xvaractor.gatep)
+let bank_off = v(xdut.xcore.xbank.voff)
+let bank_on = v(xdut.xcore.xbank.von)
+let divider_input = v(xdividerp.input)
+let tail = v(xdut.xcore.tail)
+wrdata startup.txt vtank vcommon vbn nbias buffer_bias pair_gate varactor_gate bank_off bank_on divider_input tail
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt vco_bank_cell TANKP TANKN B VDD VSS
+.subckt vco_bank_cell TANKP TANKN B VOFF VON VDD VSS
 
 * coupling capacitors
 * 62 fF at tt, so the cell steps the tank by 25 fF after its off residue
@@ -16,10 +16,15 @@ xswitchn bottomn B bottomp VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 
 xbiasp bottomp bias VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xbiasn bottomn bias VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
-* local inverter
-* minimum size, it only holds the bias line
-xinvn bias B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvp bias B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* local inverter, minimum size
+* An off cell's plates sit at VOFF, about VDD/2, and not at VDD: the swing on them would otherwise
+* put 2.2 V across the switch's gate oxide at ff, 85 C, 1.98 V. An on cell's plates sit at VON,
+* about 50 mV, so that their ripple keeps the switch's gate oxide under the supply.
+xinvn bias B VON VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp bias B VOFF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* code line decoupling, returned to VON so that the gate oxide stays under the supply
+xdecap VON B VON VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * mim bottom-plate parasitic, 0.035 fF/um2 and 0.04 fF/um
 cplatep bottomp VSS 1.91f
@@ -32,46 +37,55 @@ cwirebottomp bottomp VSS 0.5f
 cwirebottomn bottomn VSS 0.5f
 .ends vco_bank_cell
 
-.subckt vco_bank TANKP TANKN B4 B3 B2 B1 B0 VDD VSS
+.subckt vco_bank TANKP TANKN B4 B3 B2 B1 B0 EN VDD VSS
+
+* plate bias, VDD/2 for off cells and about 50 mV for on cells while enabled
+* 47 kohm each side, 19 uA at 1.8 V; disabled, both rise to VDD and the divider draws nothing
+xoffhigh VDD VOFF VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xofflow VOFF VON VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xonlow VON FOOT VSS sky130_fd_pr__res_high_po w=0.35 l=2.5
+xfoot FOOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffcap VOFF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xoncap VON VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * bit 0
-xbit0_0 TANKP TANKN B0 VDD VSS vco_bank_cell
+xbit0_0 TANKP TANKN B0 VOFF VON VDD VSS vco_bank_cell
 
 * bit 1
-xbit1_0 TANKP TANKN B1 VDD VSS vco_bank_cell
-xbit1_1 TANKP TANKN B1 VDD VSS vco_bank_cell
+xbit1_0 TANKP TANKN B1 VOFF VON VDD VSS vco_bank_cell
+xbit1_1 TANKP TANKN B1 VOFF VON VDD VSS vco_bank_cell
 
 * bit 2
-xbit2_0 TANKP TANKN B2 VDD VSS vco_bank_cell
-xbit2_1 TANKP TANKN B2 VDD VSS vco_bank_cell
-xbit2_2 TANKP TANKN B2 VDD VSS vco_bank_cell
-xbit2_3 TANKP TANKN B2 VDD VSS vco_bank_cell
+xbit2_0 TANKP TANKN B2 VOFF VON VDD VSS vco_bank_cell
+xbit2_1 TANKP TANKN B2 VOFF VON VDD VSS vco_bank_cell
+xbit2_2 TANKP TANKN B2 VOFF VON VDD VSS vco_bank_cell
+xbit2_3 TANKP TANKN B2 VOFF VON VDD VSS vco_bank_cell
 
 * bit 3
-xbit3_0 TANKP TANKN B3 VDD VSS vco_bank_cell
-xbit3_1 TANKP TANKN B3 VDD VSS vco_bank_cell
-xbit3_2 TANKP TANKN B3 VDD VSS vco_bank_cell
-xbit3_3 TANKP TANKN B3 VDD VSS vco_bank_cell
-xbit3_4 TANKP TANKN B3 VDD VSS vco_bank_cell
-xbit3_5 TANKP TANKN B3 VDD VSS vco_bank_cell
-xbit3_6 TANKP TANKN B3 VDD VSS vco_bank_cell
-xbit3_7 TANKP TANKN B3 VDD VSS vco_bank_cell
+xbit3_0 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
+xbit3_1 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
+xbit3_2 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
+xbit3_3 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
+xbit3_4 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
+xbit3_5 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
+xbit3_6 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
+xbit3_7 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
 
 * bit 4
-xbit4_0 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_1 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_2 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_3 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_4 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_5 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_6 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_7 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_8 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_9 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_10 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_11 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_12 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_13 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_14 TANKP TANKN B4 VDD VSS vco_bank_cell
-xbit4_15 TANKP TANKN B4 VDD VSS vco_bank_cell
+xbit4_0 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_1 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_2 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_3 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_4 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_5 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_6 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_7 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_8 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_9 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_10 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_11 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_12 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_13 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_14 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+xbit4_15 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
 .ends vco_bank

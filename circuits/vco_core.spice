@@ -6,7 +6,7 @@
 .subckt vco_core TANKP TANKN VTUNE B4 B3 B2 B1 B0 T3 T2 T1 T0 IREF EN NBIAS VDD VSS
 xpair TANKP TANKN TAIL VBN VDD VSS vco_pair
 xtail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS VDD VSS vco_tail
-xbank TANKP TANKN B4 B3 B2 B1 B0 VDD VSS vco_bank
+xbank TANKP TANKN B4 B3 B2 B1 B0 EN VDD VSS vco_bank
 xvaractor TANKP TANKN VTUNE VDD VSS vco_varactor
 
 * fixed tank capacitance

@@ -3,14 +3,14 @@
 * local inverters, minimum drive for gate lines only
 xenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xt0p T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xt0n T0B T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xt1p T1B T1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xt1n T1B T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xt2p T2B T2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xt2n T2B T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xt3p T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xt3n T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xt0p T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=12.98 ps=12.98
+xt0n T0B T0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=6.78 ps=6.78
+xt1p T1B T1 VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=12.98 ps=12.98
+xt1n T1B T1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=6.78 ps=6.78
+xt2p T2B T2 VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=12.98 ps=12.98
+xt2n T2B T2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=6.78 ps=6.78
+xt3p T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=12.98 ps=12.98
+xt3n T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=6.78 ps=6.78
 
 * mirror: 66.7 uA units of two 4 um fingers, 3 in the diode and 15 always on
 * gm/ID 12 and vdsat 0.12 V at 8.3 uA/um, nfet_01v8 slow_cold table, L 0.5 for output resistance
@@ -39,6 +39,11 @@ xsn3 IREF T3 GATE3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 xsp3 IREF T3B GATE3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff3 GATE3 T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
+* tail filter
+* About 2 pF holds the tail's second harmonic down, so that it stays off the leg gate lines and
+* the trim switches' code lines, and less of the tail's noise near 2 f0 reaches the tank.
+xctail TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
 * pair bias replica
 * A half unit sets the replica current, which the pmos mirror feeds into an lvt diode at the pair's
 * current density for T = 8. The triode device under it, driven from VBN, holds its source near
@@ -60,6 +65,8 @@ xbip BOOSTON ENSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.3
 xbin BOOSTON ENSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xbsw REPP BOOSTON BOOST VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboost BOOST IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=0.58 as=1.16 pd=4.29 ps=8.58
+* re-arm: the slow copy is emptied while EN is low, so a short low pulse still gives a full boost
+xrearm ENSLOW ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffer bias, a filtered copy of the mirror gate
 xrnb IREF NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=10
@@ -70,6 +77,7 @@ xoffi IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xoffv VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffr REPP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 
 * estimated wiring
 cwt TAIL VSS 10f

@@ -1,29 +1,31 @@
 .subckt vco_varactor TANKP TANKN VTUNE VDD VSS
 
 * coupling capacitors
-* 1.6 pF at tt, several times the varactor so little of its range is lost
-xcouplep TANKP gatep sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcouplen TANKN gaten sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* 0.8 pF, about half the inverted varactor, so that a third of the tank swing reaches the gate
+* and the oxide stays under 1.98 V with VTUNE at 1.8 V and T = 15
+xcouplep TANKP gatep sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcouplen TANKN gaten sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* varactors
-* l = 0.2 um keeps the c-v midpoint between 0.84 and 1.03 V at every corner with the gate at 0 V
-* 200 um gives about 90 fF of differential range after the coupling loss
-xvaractorp VTUNE gatep VTUNE VDD sky130_fd_pr__pfet_01v8 w=200 l=0.2 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-xvaractorn VTUNE gaten VTUNE VDD sky130_fd_pr__pfet_01v8 w=200 l=0.2 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+* varactors, 200 fingers of 5 um each side
+* Any positive gate bias moves the c-v midpoint above 0.9 V at ss, -40 C, so the gates sit at VSS
+* and the well at VDD; a well on VTUNE lowers the threshold but accumulates at low VTUNE and loses
+* more range than it gains. The width sets the pull from 0.9 V towards VTUNE = 0 at that corner.
+xvaractorp VTUNE gatep VTUNE VDD sky130_fd_pr__pfet_01v8 w=1000 l=0.2 nf=200 ad=145 as=146.4 pd=1058 ps=1069
+xvaractorn VTUNE gaten VTUNE VDD sky130_fd_pr__pfet_01v8 w=1000 l=0.2 nf=200 ad=145 as=146.4 pd=1058 ps=1069
 
 * gate bias
-* the gates sit at VSS because any positive bias moves the midpoint further above 0.9 V
-* about 93 kohm, 3 uS of loss a side
-xbiasp gatep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xbiasn gaten VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* About 10 kohm settles the gates in about 20 ns after a step of the tank common mode, and puts
+* less noise on them at 1 MHz than a larger value, whose corner with the gate capacitance sits there.
+xbiasp gatep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10.7
+xbiasn gaten VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10.7
 
 * mim bottom-plate parasitic, 0.035 fF/um2 and 0.04 fF/um
-cplatep gatep VSS 31.9f
-cplaten gaten VSS 31.9f
+cplatep gatep VSS 17.2f
+cplaten gaten VSS 17.2f
 
 * wire load estimate
 cwirep TANKP VSS 3f
 cwiren TANKN VSS 3f
-cwiregatep gatep VSS 2f
-cwiregaten gaten VSS 2f
+cwiregatep gatep VSS 4f
+cwiregaten gaten VSS 4f
 .ends vco_varactor

@@ -133,6 +133,55 @@ def t90(t, v, edge, window=WINDOW, floor=FLOOR, tolerance=TOLERANCE):
     return times[reached[0]] - edge
 
 
+def swings(t, v, low, high, start, stop):
+    """Number of passages between under low and over high in the window."""
+    inside = (t >= start) & (t <= stop)
+    state, count = None, 0
+    for value in v[inside]:
+        if value < low and state != "low":
+            count += state is not None
+            state = "low"
+        elif value > high and state != "high":
+            count += state is not None
+            state = "high"
+    return count
+
+
+def divider_toggles(t, outp, outn, vdd, freq, window=WINDOW):
+    """1 when both divider stages pass 20% and 80% of their supply on every cycle of the last window, else 0."""
+    t = np.asarray(t, dtype=float)
+    stop = t[-1]
+    counts = [swings(t, np.asarray(v, dtype=float), 0.2 * vdd, 0.8 * vdd, stop - window, stop) for v in (outp, outn)]
+    # two passages a cycle, with one cycle of slack at the window's ends
+    return float(min(counts) >= 2 * freq * window - 2)
+
+
+def settling_time(t, v, start, stop, period, cycles=5, tolerance=0.01):
+    """Time from start until the mean of v over each window stays within tolerance of its last window's.
+
+    Each window holds a whole number of carrier periods, so that its mean takes out the carrier and a
+    coupled gate's bias can be timed as well as a quiet node.
+    """
+    t, v = _checked(t, v)
+    if not period > 0:
+        raise MeasureError(f"the carrier period must be positive, not {period!r}")
+    window = cycles * period
+    if stop - start < 2 * window:
+        raise MeasureError(f"{start:g} to {stop:g} s holds fewer than two windows of {window:g} s")
+    edges = np.arange(start, stop - window / 2, window)
+    means = []
+    for low in edges:
+        part_t, part_v = _window(t, v, low, min(low + window, stop))
+        if len(part_t) < 2:
+            raise MeasureError(f"the window at {low:g} s holds fewer than two points")
+        means.append(np.trapezoid(part_v, part_t) / (part_t[-1] - part_t[0]))
+    means = np.array(means)
+    outside = np.nonzero(np.abs(means - means[-1]) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    return float(edges[outside[-1]] + window - start)
+
+
 def oscillation(t, v, window=WINDOW, floor=FLOOR, tolerance=TOLERANCE):
     """Frequency and final amplitude from the last window, or an error if the tank has not settled."""
     ok, final, reason = settled(t, v, window, floor, tolerance)
@@ -160,12 +209,26 @@ def tuning_figures(table):
         spans[code] = (min(values), max(values))
     overlaps = {code: spans[code + 1][1] - spans[code][0] for code in codes[:-1]}
     worst = min(overlaps, key=overlaps.get)
+    # a bank step at each end of the tune range, so the largest bounds the step at mid-tune
+    steps = [spans[code][end] - spans[code + 1][end] for code in codes[:-1] for end in (0, 1)]
     return {
         "f_low_hz": spans[codes[-1]][0],
         "f_high_hz": spans[codes[0]][1],
         "overlap_hz": overlaps[worst],
         "worst_code": worst,
+        "largest_step_hz": max(steps),
     }
+
+
+def pull(tune, at=0.9):
+    """Frequency pull from one tune voltage to each end of the sweep: (towards the lowest voltage,
+    towards the highest), both positive when frequency falls as the tune voltage rises."""
+    if at not in tune or len(tune) < 3:
+        raise MeasureError(f"the tune sweep needs {at} V and both ends, not {sorted(tune)}")
+    low, high = min(tune), max(tune)
+    if not low < at < high:
+        raise MeasureError(f"{at} V does not lie inside the tune sweep")
+    return tune[low] - tune[at], tune[at] - tune[high]
 
 
 def kvco_ratio(vtune, freq, at=0.9):

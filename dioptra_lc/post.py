@@ -45,20 +45,6 @@ def _show(figures):
         print(f"{name} = {value:.6g}")
 
 
-def toggles(t, v, low, high, start, stop):
-    """1 when the signal crosses both thresholds on every cycle in the window, else 0."""
-    t, v = t[(t >= start) & (t <= stop)], v[(t >= start) & (t <= stop)]
-    state, swings = None, 0
-    for value in v:
-        if value < low and state != "low":
-            swings += state is not None
-            state = "low"
-        elif value > high and state != "high":
-            swings += state is not None
-            state = "high"
-    return swings
-
-
 def whole(args):
     table = measure.read_table(_folder(args) / "whole.txt",
                                ["time", "vtank", "vdivp", "vdivn", "outp", "outn", "ndivp", "ndivn", "isupply"])
@@ -67,13 +53,11 @@ def whole(args):
     end = t[-1]
     start = end - WINDOW
     inside = t >= start
-    cycles = freq * WINDOW
 
     # the run's steps are uneven, so averages are integrals over the window
     def mean(name):
         return np.trapezoid(table[name][inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
-    swings = [toggles(t, table[name], 0.2 * vdd, 0.8 * vdd, start, end) for name in ("ndivp", "ndivn")]
     figures = {
         "f_ghz": freq / 1e9,
         "amp_vpk": amp,
@@ -81,17 +65,32 @@ def whole(args):
         "outp_dc": mean("outp"),
         "outn_dc": mean("outn"),
         "power_mw": abs(mean("isupply")) * vdd * 1e3,
-        # two edges a cycle, with one cycle of slack at the window's ends
-        "div_toggles": float(min(swings) >= 2 * cycles - 2),
+        "div_toggles": measure.divider_toggles(t, table["ndivp"], table["ndivn"], vdd, freq),
     }
     _show(figures)
 
 
+BIAS_NODES = ["vcommon", "vbn", "nbias", "buffer_bias", "pair_gate", "varactor_gate", "bank_off", "bank_on",
+              "divider_input", "tail"]
+
+
 def startup(args):
-    table = measure.read_table(_folder(args) / "startup.txt", ["time", "vtank"])
+    table = measure.read_table(_folder(args) / "startup.txt", ["time", "vtank", *BIAS_NODES])
     t, v = table["time"], table["vtank"]
-    _, amp = measure.oscillation(t, v)
-    _show({"t90_ns": measure.t90(t, v, args.edge) * 1e9, "amp_vpk": amp})
+    if not args.edge < args.low < args.again < t[-1]:
+        raise MeasureError(f"edges at {args.edge:g}, {args.low:g} and {args.again:g} s do not fit the run")
+    first = t < args.low
+    figures, amplitude = {}, {}
+    for name, edge, part in (("first", args.edge, first), ("reenable", args.again, ~first)):
+        freq, amplitude[name] = measure.oscillation(t[part], v[part])
+        figures[f"t90_{name}_ns"] = measure.t90(t[part], v[part], edge) * 1e9
+        for node in BIAS_NODES:
+            stop = args.low if name == "first" else t[-1]
+            figures[f"settle_{node}_{name}_ns"] = measure.settling_time(
+                t, table[node], edge, stop, 1 / freq, tolerance=args.settle) * 1e9
+    figures["t90_ns"] = max(figures["t90_first_ns"], figures["t90_reenable_ns"])
+    figures["amp_vpk"] = amplitude["reenable"]
+    _show(figures)
 
 
 def _points(folder, prefix):
@@ -118,6 +117,8 @@ def tuning(args):
             tune[volts] = freq
     figures = measure.tuning_figures(band)
     here, peak, ratio = measure.kvco_ratio(list(tune), list(tune.values()))
+    pull_up, pull_down = measure.pull(tune)
+    half_step = figures["largest_step_hz"] / 2
     _show({
         "f_low_ghz": figures["f_low_hz"] / 1e9,
         "f_high_ghz": figures["f_high_hz"] / 1e9,
@@ -126,6 +127,10 @@ def tuning(args):
         "kvco_mhz_v": here / 1e6,
         "kvco_peak_mhz_v": peak / 1e6,
         "kvco_ratio": ratio,
+        "pull_up_mhz": pull_up / 1e6,
+        "pull_down_mhz": pull_down / 1e6,
+        "largest_step_mhz": figures["largest_step_hz"] / 1e6,
+        "pull_ratio": min(pull_up, pull_down) / half_step,
     })
 
 
@@ -202,7 +207,10 @@ def main(argv=None):
     parser.add_argument("--dir")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
-    parser.add_argument("--edge", type=float, default=5e-9, help="enable edge of the startup bench, s")
+    parser.add_argument("--edge", type=float, default=5e-9, help="first enable edge of the startup bench, s")
+    parser.add_argument("--low", type=float, default=155e-9, help="start of the short disable, s")
+    parser.add_argument("--again", type=float, default=185e-9, help="re-enable edge, s")
+    parser.add_argument("--settle", type=float, default=0.01, help="bias settling tolerance, V")
     parser.add_argument("--window", type=float, default=WINDOW, help="settling window of the tuning bench, s")
     parser.add_argument("--white", type=float, default=100e6, help="frequency of the white noise level, Hz")
     args = parser.parse_args(argv)

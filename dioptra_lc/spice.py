@@ -8,6 +8,9 @@ import subprocess
 # drain or source strip beside a contacted gate, in um
 DIFFUSION = 0.29
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CELLS = ("vco_core.spice", "vco_buffer.spice")
+
 INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set numdgt=10"]
 
 
@@ -30,6 +33,36 @@ def geometry(width, fingers=1):
     area_s = sources * finger * DIFFUSION
     return (f"ad={area_d:.4g} as={area_s:.4g} "
             f"pd={2 * drains * (finger + DIFFUSION):.4g} ps={2 * sources * (finger + DIFFUSION):.4g}")
+
+
+def macro_deck(title, header, netlist, params, body):
+    """A deck of the whole macro on signoff's models and cell netlist, with the shared bench harness.
+
+    The macro's own file includes the cells' schematics, which signoff's netlist replaces, so those
+    two includes are dropped here.
+    """
+    macro = ROOT / "circuits" / "dioptra_lc.spice"
+    kept = []
+    for line in macro.read_text().split("\n"):
+        words = line.split()
+        if words[:1] == [".include"]:
+            if words[1] in CELLS:
+                continue
+            line = f".include {(macro.parent / words[1]).resolve()}"
+        kept.append(line)
+    settings = " ".join(f"{name}={value}" for name, value in params.items())
+    return "\n".join([
+        title,
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *kept,
+        f".include {ROOT / 'benches' / 'divider_load.spice'}",
+        f".param {settings}",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
+        "xdut vdd 0 en iref vtune b4 b3 b2 b1 b0 t3 t2 t1 t0 outp outn dioptra_lc",
+        body,
+        ".end",
+    ]) + "\n"
 
 
 def write_init(folder):

@@ -1,63 +1,51 @@
 """The production trim procedure, run on ngspice measurements of the macro at one corner.
 
-Each measurement simulates the whole bench's circuit at the codes that the procedure asks for, under
-the models and netlist that signoff hands over in $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+Each measurement simulates the whole macro with the divider loads at the codes that the procedure
+asks for, under the models and netlist that signoff hands over in $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST.
 """
 
 import os
 import pathlib
-import re
 import sys
 
 from dioptra_lc import measure, spice, trim
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-TEMPLATE = ROOT / "benches" / "whole.sp"
-STOP = "30n"
+STOP = "20n"
+WINDOW = 5e-9
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def deck(bank, tail, header, netlist):
-    text = TEMPLATE.read_text()
-    body = text.split("\n", 1)[1].split(".save")[0]
-    body = re.sub(r"(?im)^\.(lib|temp|param vdd)\b.*$", "", body)
-    body = re.sub(r"(?im)^\.include\s+(\S+)", lambda m: f".include {(TEMPLATE.parent / m[1]).resolve()}", body)
-    for bit in range(5):
-        level = "{vdd}" if bank >> bit & 1 else "0"
-        body = re.sub(rf"(?im)^vb{bit} (\S+) 0 .*$", rf"vb{bit} \1 0 {level}", body)
-    for bit in range(4):
-        level = "{vdd}" if tail >> bit & 1 else "0"
-        body = re.sub(rf"(?im)^vt{bit} (\S+) 0 .*$", rf"vt{bit} \1 0 {level}", body)
-    lines = [
-        f"* trim measurement at B = {bank}, T = {tail}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        body,
-        ".save v(xdut.tankp) v(xdut.tankn)",
+def body(bank, tail):
+    return "\n".join([
+        "* kick of 1 pC, so that the tank starts near its final amplitude",
+        "ikick xdut.tankn xdut.tankp pulse(0 10m 0.2n 20p 20p 100p)",
+        ".save v(xdut.tankp) v(xdut.tankn) v(ndivp) v(ndivn)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {STOP} 0 4p",
+        f"tran 2p {STOP} 0 5p",
         "let vtank = v(xdut.tankp) - v(xdut.tankn)",
-        f"wrdata tank_{bank}_{tail}.txt vtank",
+        "let ndivp = v(ndivp)",
+        "let ndivn = v(ndivn)",
+        f"wrdata tank_{bank}_{tail}.txt vtank ndivp ndivn",
         ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ])
 
 
 def simulate(bank, tail, folder, header, netlist):
     name = f"trim_{bank}_{tail}"
-    (folder / f"{name}.sp").write_text(deck(bank, tail, header, netlist))
+    deck = spice.macro_deck(f"* trim measurement at B = {bank}, T = {tail}", header, netlist,
+                            {"bank": bank, "tail": tail, "tune": 0.9, "enable": 1}, body(bank, tail))
+    (folder / f"{name}.sp").write_text(deck)
     try:
         spice.run(folder / f"{name}.sp", minutes=30, log=folder / f"{name}.log")
     except RuntimeError:
         raise SimulationError(f"ngspice failed at B = {bank}, T = {tail}; see {folder / name}.log") from None
-    table = measure.read_table(folder / f"tank_{bank}_{tail}.txt", ["time", "vtank"])
-    return table["time"], table["vtank"]
+    return measure.read_table(folder / f"tank_{bank}_{tail}.txt", ["time", "vtank", "ndivp", "ndivn"])
 
 
 def main():
@@ -65,14 +53,16 @@ def main():
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"trim bench: {missing} is not set; run it through signoff", file=sys.stderr)
         return 2
+    tables = {}
 
     def measured(bank, tail):
-        t, v = simulate(bank, tail, folder, header, netlist)
+        tables[bank, tail] = table = simulate(bank, tail, folder, header, netlist)
         try:
-            freq, amp = measure.oscillation(t, v)
+            freq, amp = measure.oscillation(table["time"], table["vtank"], window=WINDOW)
         except measure.MeasureError as error:
             print(f"measured at bank {bank}, tail {tail}: {error}")
             return float("nan"), 0.0
@@ -84,7 +74,10 @@ def main():
     except (SimulationError, trim.TrimError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
+    final = tables[result.bank, result.tail]
+    toggles = measure.divider_toggles(final["time"], final["ndivp"], final["ndivn"], vdd, result.freq_hz, WINDOW)
     print(result.report())
+    print(f"div_toggles = {toggles:g}")
     return 0
 
 

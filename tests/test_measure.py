@@ -163,6 +163,28 @@ def test_tuning_figures_pick_the_worst_overlap():
     assert figures["worst_code"] == 1
 
 
+def test_largest_step_is_taken_at_either_end_of_the_tune_range():
+    # steps at the high-frequency end: 50, 70, 0 MHz; at the low end: 20, 20, 60 MHz
+    spans = [(2.60e9, 2.70e9), (2.58e9, 2.65e9), (2.56e9, 2.58e9), (2.50e9, 2.58e9)]
+    assert measure.tuning_figures(band(spans))["largest_step_hz"] == pytest.approx(70e6)
+    spans = [(2.60e9, 2.70e9), (2.58e9, 2.69e9), (2.50e9, 2.68e9)]
+    assert measure.tuning_figures(band(spans))["largest_step_hz"] == pytest.approx(80e6)
+
+
+def test_pull_from_mid_tune_to_each_end():
+    tune = {0.0: 2.450e9, 0.9: 2.440e9, 1.8: 2.405e9, 0.3: 2.449e9}
+    up, down = measure.pull(tune)
+    assert up == pytest.approx(10e6)
+    assert down == pytest.approx(35e6)
+
+
+def test_pull_needs_mid_tune_inside_the_sweep():
+    with pytest.raises(MeasureError):
+        measure.pull({0.0: 2.45e9, 1.8: 2.40e9})
+    with pytest.raises(MeasureError):
+        measure.pull({0.9: 2.45e9, 1.2: 2.44e9, 1.8: 2.40e9})
+
+
 def test_tuning_figures_do_not_depend_on_the_order_of_tune_ends():
     spans = [(2.60e9, 2.70e9), (2.58e9, 2.65e9), (2.56e9, 2.585e9), (2.50e9, 2.59e9)]
     flipped = band([(high, low) for low, high in spans])
@@ -191,3 +213,56 @@ def test_kvco_ratio_at_the_midpoint_and_off_it():
     expected = 1 / math.cosh(0.4 / 0.3) ** 2
     assert measure.kvco_ratio(vtune, shifted)[2] == pytest.approx(expected, rel=0.05)
     assert measure.kvco_ratio(vtune[::-1], shifted[::-1])[2] == pytest.approx(expected, rel=0.05)
+
+
+def test_settling_time_of_an_exponential_under_a_carrier():
+    t = np.linspace(0, 200e-9, 200001)
+    tau = 20e-9
+    v = 0.8 * (1 - np.exp(-t / tau)) + 0.3 * np.sin(2 * np.pi * 2.44e9 * t)
+    expected = tau * np.log(0.8 / 0.01)
+    found = measure.settling_time(t, v, 0, 200e-9, 1 / 2.44e9)
+    assert found == pytest.approx(expected, abs=2.5e-9)
+
+
+def test_settling_time_counts_from_the_start_given():
+    t = np.linspace(0, 200e-9, 200001)
+    v = np.where(t < 50e-9, 0.0, 0.5 * (1 - np.exp(-(t - 50e-9) / 10e-9)))
+    early = measure.settling_time(t, v, 0, 200e-9, 1 / 2.44e9)
+    late = measure.settling_time(t, v, 50e-9, 200e-9, 1 / 2.44e9)
+    assert early - late == pytest.approx(50e-9, abs=2.5e-9)
+    assert late == pytest.approx(10e-9 * np.log(50), abs=2.5e-9)
+
+
+def test_settling_time_of_a_quiet_node_is_zero():
+    t = np.linspace(0, 100e-9, 10001)
+    assert measure.settling_time(t, np.full_like(t, 0.9), 0, 100e-9, 1 / 2.44e9) == 0.0
+
+
+def test_settling_time_needs_two_windows():
+    t = np.linspace(0, 3e-9, 301)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(t, np.zeros_like(t), 0, 3e-9, 1 / 2.44e9)
+
+
+def test_divider_toggles_on_every_cycle():
+    t = np.linspace(0, 30e-9, 30001)
+    vdd, freq = 1.8, 2.44e9
+    outp = vdd / 2 + 0.8 * np.sin(2 * np.pi * freq * t)
+    outn = vdd / 2 - 0.8 * np.sin(2 * np.pi * freq * t)
+    assert measure.divider_toggles(t, outp, outn, vdd, freq) == 1.0
+
+
+def test_divider_short_of_a_threshold_does_not_toggle():
+    t = np.linspace(0, 30e-9, 30001)
+    vdd, freq = 1.8, 2.44e9
+    outp = vdd / 2 + 0.8 * np.sin(2 * np.pi * freq * t)
+    # swings from 0.5 to 1.3 V, never under 20% of the supply
+    outn = vdd / 2 + 0.4 - 0.8 * np.sin(2 * np.pi * freq * t) / 2
+    assert measure.divider_toggles(t, outp, outn, vdd, freq) == 0.0
+
+
+def test_divider_toggling_at_half_the_rate_fails():
+    t = np.linspace(0, 30e-9, 30001)
+    vdd, freq = 1.8, 2.44e9
+    half = vdd / 2 + 0.8 * np.sin(np.pi * freq * t)
+    assert measure.divider_toggles(t, half, half, vdd, freq) == 0.0
