@@ -3,22 +3,30 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: gmid whole test check blocks plots clean
+.PHONY: gmid layout extract whole test check blocks plots crossings clean
 
 # gm/ID tables of the kit's devices at the three corners
 gmid:
 	$(PYTHON) -m dioptra_lc.gmid --out gmid
 
-# the main job: the whole macro at typical, mid codes
-whole:
+# the drawn core, and its extraction with parallel fingers folded for the simulations
+layout:
+	$(PYTHON) -m layout.vco_core build/gds/vco_core.gds
+
+extract: layout
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) -m dioptra_lc.fold build/extracted/vco_core.spice build/extracted/vco_core_folded.spice
+
+# the main job: the whole macro at typical, mid codes, on the extracted core
+whole: extract
 	signoff sim signoff/dioptra_lc.toml whole --corner tt
 
 # unit tests of the product code
 test:
 	$(PYTHON) -m pytest -q tests
 
-# everything that CI runs: the tests, then every configuration in signoff/
-check: test
+# everything that CI runs: the tests, the layout, then every configuration in signoff/
+check: test extract
 	@for config in $(SIGNED); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
@@ -32,6 +40,10 @@ blocks:
 		echo "== $$deck"; \
 		$(PYTHON) -m dioptra_lc.spice $$deck --corner tt | grep -E '^[a-z_0-9]+ *= ' || exit 1; \
 	done
+
+# each block's shortest bench at the crossings, outside CI
+crossings:
+	$(PYTHON) -m dioptra_lc.crossings --out doc/crossings.rst --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -19,6 +19,11 @@ xwiring tankp tankn coilp coiln nbias 0 dioptra_lc_wiring
 * unit differential test current into the tank
 iinject tankn tankp dc 0 ac 1
 
+* test currents through each tank spine, from its far tap to the core's port, and through a coil lead
+ispinep xcore.bankp8 corep dc 0 ac 0
+ispinen xcore.bankn8 coren dc 0 ac 0
+ilead coilp tankp dc 0 ac 0
+
 .control
 let supply = @vsupply[dc]
 
@@ -52,10 +57,25 @@ let vdiff = v(tankp) - v(tankn)
 let ycore = (i(vsensen) - i(vsensep)) / 2 / vdiff
 let gcore = real(ycore)
 meas ac gcore_off find gcore at=$keep_fres
+set keep_goff = "$&gcore_off"
+
+* series resistance of the spines and a coil lead, from 1 A at 1 kHz, where no capacitor conducts
+alter venable dc = $&supply
+alter @iinject[acmag] = 0
+alter @ispinep[acmag] = 1
+alter @ispinen[acmag] = 1
+alter @ilead[acmag] = 1
+ac lin 1 1k 1k
+let spine_p = mag(v(xcore.bankp8) - v(corep))
+let spine_n = mag(v(xcore.bankn8) - v(coren))
+let lead = mag(v(coilp) - v(tankp))
+set keep_spine_p = "$&spine_p"
+set keep_spine_n = "$&spine_n"
+set keep_lead = "$&lead"
 
 * figures, from the values kept across the analyses
-let gneg = gcore_off - $keep_gcore
-let gtank = $keep_gload + gcore_off
+let gneg = $keep_goff - $keep_gcore
+let gtank = $keep_gload + $keep_goff
 let gm_ratio = gneg / gtank
 let gneg_ms = gneg * 1e3
 let gtank_ms = gtank * 1e3
@@ -63,6 +83,10 @@ let fres_ghz = $keep_fres / 1e9
 let tail_vds = $keep_tail
 let nmos_vds = $keep_nmos
 let vbn = $keep_vbn
-print gm_ratio gneg_ms gtank_ms fres_ghz tail_vds nmos_vds vbn
+let spine_p_ohm = $keep_spine_p
+let spine_n_ohm = $keep_spine_n
+let lead_ohm = $keep_lead
+let tank_series_ohm = lead_ohm + max(spine_p_ohm, spine_n_ohm)
+print gm_ratio gneg_ms gtank_ms fres_ghz tail_vds nmos_vds vbn spine_p_ohm spine_n_ohm lead_ohm tank_series_ohm
 .endc
 .end

@@ -14,23 +14,23 @@ ikickfirst xdut.tankn xdut.tankp pulse(0 21.3u 1 10p 10p 90p 1 1)
 ikickagain xdut.tankn xdut.tankp pulse(0 21.3u 1 10p 10p 90p 1 1)
 
 .save v(xdut.tankp) v(xdut.tankn) i(vsupply)
-.save v(xdut.xcore.vbn) v(xdut.nbias) v(xdut.xbufferp.bias) v(xdut.xcore.xpair.gatep) v(xdut.xcore.xvaractor.gatep)
-.save v(xdut.xcore.xbank.voff) v(xdut.xcore.xbank.von) v(xdividerp.input) v(xdut.xcore.tail)
+.save v(xdut.xcore.vbn) v(xdut.nbias) v(xdut.xbufferp.bias) v(xdut.xcore.pairgatep) v(xdut.xcore.vargatep)
+.save v(xdut.xcore.voff) v(xdut.xcore.von) v(xdividerp.input) v(xdut.xcore.tail)
 .control
 set wr_singlescale
 set wr_vecnames
 
-* a first edge at 5 ns from a long disable, then EN low for 30 ns and a second edge at 185 ns
+* a first edge at 5 ns from a long disable, then EN low for 30 ns and a second edge at 145 ns
 let high = @vsupply[dc]
-alter @venable[pwl] = [ 0 0 5n 0 5.1n $&high 155n $&high 155.1n 0 185n 0 185.1n $&high ]
+alter @venable[pwl] = [ 0 0 5n 0 5.1n $&high 115n $&high 115.1n 0 145n 0 145.1n $&high ]
 
 * bias alone: when the supply current reaches 90% of its settled value after each edge
-tran 20p 280n 0 100p
+tran 20p 200n 0 100p
 let isupply = abs(i(vsupply))
-meas tran isettled avg isupply from=140n to=150n
+meas tran isettled avg isupply from=100n to=110n
 let late = isupply ge (0.9 * isettled)
 let first = vecmin(time + 1 * (1 - late * (time ge 5.1n)))
-let again = vecmin(time + 1 * (1 - late * (time ge 185.1n)))
+let again = vecmin(time + 1 * (1 - late * (time ge 145.1n)))
 set keep_first = "$&first"
 set keep_again = "$&again"
 echo kicks delivered at $keep_first s and $keep_again s
@@ -39,16 +39,16 @@ destroy all
 * the same edges, with the kicks when the tail has its current
 alter @ikickfirst[pulse] = [ 0 21.3u $keep_first 10p 10p 90p 1 1 ]
 alter @ikickagain[pulse] = [ 0 21.3u $keep_again 10p 10p 90p 1 1 ]
-tran 5p 435n 0 5p
+tran 8p 275n 0 8p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
 let vcommon = (v(xdut.tankp) + v(xdut.tankn)) / 2
 let vbn = v(xdut.xcore.vbn)
 let nbias = v(xdut.nbias)
 let buffer_bias = v(xdut.xbufferp.bias)
-let pair_gate = v(xdut.xcore.xpair.gatep)
-let varactor_gate = v(xdut.xcore.xvaractor.gatep)
-let bank_off = v(xdut.xcore.xbank.voff)
-let bank_on = v(xdut.xcore.xbank.von)
+let pair_gate = v(xdut.xcore.pairgatep)
+let varactor_gate = v(xdut.xcore.vargatep)
+let bank_off = v(xdut.xcore.voff)
+let bank_on = v(xdut.xcore.von)
 let divider_input = v(xdividerp.input)
 let tail = v(xdut.xcore.tail)
 wrdata startup.txt vtank vcommon vbn nbias buffer_bias pair_gate varactor_gate bank_off bank_on divider_input tail

@@ -26,18 +26,9 @@ xinvp bias B VOFF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * code line decoupling, returned to VON so that the gate oxide stays under the supply
 xdecap VON B VON VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* mim bottom-plate parasitic, 0.035 fF/um2 and 0.04 fF/um
-cplatep bottomp VSS 1.91f
-cplaten bottomn VSS 1.91f
-
-* wire load estimate
-cwirep TANKP VSS 1f
-cwiren TANKN VSS 1f
-cwirebottomp bottomp VSS 0.5f
-cwirebottomn bottomn VSS 0.5f
 .ends vco_bank_cell
 
-.subckt vco_bank TANKP TANKN B4 B3 B2 B1 B0 EN VDD VSS
+.subckt vco_bank TANKP_1 TANKP_2 TANKP_3 TANKP_4 TANKP_5 TANKP_6 TANKP_7 TANKP_8 TANKN_1 TANKN_2 TANKN_3 TANKN_4 TANKN_5 TANKN_6 TANKN_7 TANKN_8 B4 B3 B2 B1 B0 EN VOFF VON VDD VSS
 
 * plate bias, VDD/2 for off cells and about 50 mV for on cells while enabled
 * 47 kohm each side, 19 uA at 1.8 V; disabled, both rise to VDD and the divider draws nothing
@@ -48,44 +39,36 @@ xfoot FOOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xoffcap VOFF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xoncap VON VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* bit 0
-xbit0_0 TANKP TANKN B0 VOFF VON VDD VSS vco_bank_cell
-
-* bit 1
-xbit1_0 TANKP TANKN B1 VOFF VON VDD VSS vco_bank_cell
-xbit1_1 TANKP TANKN B1 VOFF VON VDD VSS vco_bank_cell
-
-* bit 2
-xbit2_0 TANKP TANKN B2 VOFF VON VDD VSS vco_bank_cell
-xbit2_1 TANKP TANKN B2 VOFF VON VDD VSS vco_bank_cell
-xbit2_2 TANKP TANKN B2 VOFF VON VDD VSS vco_bank_cell
-xbit2_3 TANKP TANKN B2 VOFF VON VDD VSS vco_bank_cell
-
-* bit 3
-xbit3_0 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
-xbit3_1 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
-xbit3_2 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
-xbit3_3 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
-xbit3_4 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
-xbit3_5 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
-xbit3_6 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
-xbit3_7 TANKP TANKN B3 VOFF VON VDD VSS vco_bank_cell
-
-* bit 4
-xbit4_0 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_1 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_2 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_3 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_4 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_5 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_6 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_7 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_8 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_9 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_10 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_11 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_12 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_13 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_14 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
-xbit4_15 TANKP TANKN B4 VOFF VON VDD VSS vco_bank_cell
+* cells in slot order down the column, four to a spine tap; bit 0 sits at the centre
+xbit4_0 TANKP_1 TANKN_1 B4 VOFF VON VDD VSS vco_bank_cell
+xbit3_0 TANKP_1 TANKN_1 B3 VOFF VON VDD VSS vco_bank_cell
+xbit4_1 TANKP_1 TANKN_1 B4 VOFF VON VDD VSS vco_bank_cell
+xbit2_0 TANKP_1 TANKN_1 B2 VOFF VON VDD VSS vco_bank_cell
+xbit4_2 TANKP_2 TANKN_2 B4 VOFF VON VDD VSS vco_bank_cell
+xbit3_1 TANKP_2 TANKN_2 B3 VOFF VON VDD VSS vco_bank_cell
+xbit4_3 TANKP_2 TANKN_2 B4 VOFF VON VDD VSS vco_bank_cell
+xbit1_0 TANKP_2 TANKN_2 B1 VOFF VON VDD VSS vco_bank_cell
+xbit4_4 TANKP_3 TANKN_3 B4 VOFF VON VDD VSS vco_bank_cell
+xbit3_2 TANKP_3 TANKN_3 B3 VOFF VON VDD VSS vco_bank_cell
+xbit4_5 TANKP_3 TANKN_3 B4 VOFF VON VDD VSS vco_bank_cell
+xbit2_1 TANKP_3 TANKN_3 B2 VOFF VON VDD VSS vco_bank_cell
+xbit4_6 TANKP_4 TANKN_4 B4 VOFF VON VDD VSS vco_bank_cell
+xbit3_3 TANKP_4 TANKN_4 B3 VOFF VON VDD VSS vco_bank_cell
+xbit4_7 TANKP_4 TANKN_4 B4 VOFF VON VDD VSS vco_bank_cell
+xbit0_0 TANKP_4 TANKN_4 B0 VOFF VON VDD VSS vco_bank_cell
+xbit4_8 TANKP_5 TANKN_5 B4 VOFF VON VDD VSS vco_bank_cell
+xbit3_4 TANKP_5 TANKN_5 B3 VOFF VON VDD VSS vco_bank_cell
+xbit4_9 TANKP_5 TANKN_5 B4 VOFF VON VDD VSS vco_bank_cell
+xbit2_2 TANKP_5 TANKN_5 B2 VOFF VON VDD VSS vco_bank_cell
+xbit4_10 TANKP_6 TANKN_6 B4 VOFF VON VDD VSS vco_bank_cell
+xbit3_5 TANKP_6 TANKN_6 B3 VOFF VON VDD VSS vco_bank_cell
+xbit4_11 TANKP_6 TANKN_6 B4 VOFF VON VDD VSS vco_bank_cell
+xbit1_1 TANKP_6 TANKN_6 B1 VOFF VON VDD VSS vco_bank_cell
+xbit4_12 TANKP_7 TANKN_7 B4 VOFF VON VDD VSS vco_bank_cell
+xbit3_6 TANKP_7 TANKN_7 B3 VOFF VON VDD VSS vco_bank_cell
+xbit4_13 TANKP_7 TANKN_7 B4 VOFF VON VDD VSS vco_bank_cell
+xbit2_3 TANKP_7 TANKN_7 B2 VOFF VON VDD VSS vco_bank_cell
+xbit4_14 TANKP_8 TANKN_8 B4 VOFF VON VDD VSS vco_bank_cell
+xbit3_7 TANKP_8 TANKN_8 B3 VOFF VON VDD VSS vco_bank_cell
+xbit4_15 TANKP_8 TANKN_8 B4 VOFF VON VDD VSS vco_bank_cell
 .ends vco_bank

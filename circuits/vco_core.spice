@@ -4,22 +4,35 @@
 .include vco_varactor.spice
 
 .subckt vco_core TANKP TANKN VTUNE B4 B3 B2 B1 B0 T3 T2 T1 T0 IREF EN NBIAS VDD VSS
-xpair TANKP TANKN TAIL VBN VDD VSS vco_pair
+xvaractor TANKP TANKN VTUNE VARGATEP VARGATEN VDD VSS vco_varactor
+xpair PAIRP PAIRN TAIL VBN PAIRGATEP PAIRGATEN VDD VSS vco_pair
 xtail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS VDD VSS vco_tail
-xbank TANKP TANKN B4 B3 B2 B1 B0 EN VDD VSS vco_bank
-xvaractor TANKP TANKN VTUNE VDD VSS vco_varactor
+xbank BANKP1 BANKP2 BANKP3 BANKP4 BANKP5 BANKP6 BANKP7 BANKP8 BANKN1 BANKN2 BANKN3 BANKN4 BANKN5 BANKN6 BANKN7 BANKN8
++ B4 B3 B2 B1 B0 EN VOFF VON VDD VSS vco_bank
 
 * fixed tank capacitance
 * two mims across the tank, top plates on opposite nodes so that each node carries one bottom plate
-xfixedp TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xfixedn TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-* mim bottom plates, 0.035 fF/um2 and 0.04 fF/um
-cbottom_p TANKP VSS 12.8f
-cbottom_n TANKN VSS 12.8f
+xfixedp TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+xfixedn TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 
-* tank spine joining pair, bank and varactors, about 250 um of m4 each side: wire load estimate
-cwire_p TANKP VSS 20f
-cwire_n TANKN VSS 20f
-* spine-to-spine coupling, wire load estimate
-cwire_pn TANKP TANKN 3f
+* tank spine, a met5 rail 76 um wide a side from the coil terminals past each block's tap
+* the lengths are those that layout/vco_core.py draws between tap pads
+rspinep1 TANKP PAIRP sky130_fd_pr__res_generic_m5 w=76 l=28.09
+rspinep2 PAIRP BANKP1 sky130_fd_pr__res_generic_m5 w=76 l=75.9
+rspinep3 BANKP1 BANKP2 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinep4 BANKP2 BANKP3 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinep5 BANKP3 BANKP4 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinep6 BANKP4 BANKP5 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinep7 BANKP5 BANKP6 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinep8 BANKP6 BANKP7 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinep9 BANKP7 BANKP8 sky130_fd_pr__res_generic_m5 w=76 l=15.5
+rspinen1 TANKN PAIRN sky130_fd_pr__res_generic_m5 w=76 l=28.09
+rspinen2 PAIRN BANKN1 sky130_fd_pr__res_generic_m5 w=76 l=75.9
+rspinen3 BANKN1 BANKN2 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinen4 BANKN2 BANKN3 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinen5 BANKN3 BANKN4 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinen6 BANKN4 BANKN5 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinen7 BANKN5 BANKN6 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinen8 BANKN6 BANKN7 sky130_fd_pr__res_generic_m5 w=76 l=19
+rspinen9 BANKN7 BANKN8 sky130_fd_pr__res_generic_m5 w=76 l=15.5
 .ends vco_core

@@ -1,4 +1,4 @@
-.subckt vco_pair TANKP TANKN TAIL VBN VDD VSS
+.subckt vco_pair TANKP TANKN TAIL VBN GATEP GATEN VDD VSS
 
 * pmos pair, dc cross-coupled, 32 fingers of 5 um each side
 * gm/ID 11 at 1 mA (6.3 uA/um), pfet_01v8 slow_cold table, L 0.15; 200 um bought 0.5 mS for 40 fF more
@@ -24,14 +24,5 @@ xcn GATEN TANKP sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * coupling capacitor has to take up the fall of the tank from VDD.
 xrp GATEP VBN VSS sky130_fd_pr__res_high_po w=0.35 l=6
 xrn GATEN VBN VSS sky130_fd_pr__res_high_po w=0.35 l=6
-
-* estimated wiring and mim bottom plate
-cwp TANKP VSS 15f
-cwn TANKN VSS 15f
-cbp TANKN VSS 11.1f
-cbn TANKP VSS 11.1f
-cwgp GATEP VSS 5f
-cwgn GATEN VSS 5f
-cwt TAIL VSS 10f
 
 .ends vco_pair

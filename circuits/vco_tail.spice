@@ -78,11 +78,4 @@ xoffv VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xoffn NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffr REPP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-
-* estimated wiring
-cwt TAIL VSS 10f
-cwi IREF VSS 20f
-cwv VBN VSS 5f
-cwn NBIAS VSS 10f
-
 .ends vco_tail

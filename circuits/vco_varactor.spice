@@ -1,4 +1,4 @@
-.subckt vco_varactor TANKP TANKN VTUNE VDD VSS
+.subckt vco_varactor TANKP TANKN VTUNE gatep gaten VDD VSS
 
 * coupling capacitors
 * 0.8 pF, about half the inverted varactor, so that a third of the tank swing reaches the gate
@@ -19,13 +19,4 @@ xvaractorn VTUNE gaten VTUNE VDD sky130_fd_pr__pfet_01v8 w=1000 l=0.2 nf=200 ad=
 xbiasp gatep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10.7
 xbiasn gaten VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10.7
 
-* mim bottom-plate parasitic, 0.035 fF/um2 and 0.04 fF/um
-cplatep gatep VSS 17.2f
-cplaten gaten VSS 17.2f
-
-* wire load estimate
-cwirep TANKP VSS 3f
-cwiren TANKN VSS 3f
-cwiregatep gatep VSS 4f
-cwiregaten gaten VSS 4f
 .ends vco_varactor

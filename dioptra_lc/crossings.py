@@ -24,6 +24,7 @@ CROSSINGS = {
     "ff, 85 C, 1.98 V, high passives": dict(process="ff", temp=85, vdd=1.98, passives="high"),
     "ss, -40 C, 1.62 V, low passives": dict(process="ss", temp=-40, vdd=1.62, passives="low"),
     "ss, 85 C, 1.62 V, low passives": dict(process="ss", temp=85, vdd=1.62, passives="low"),
+    "ss, 85 C, 1.62 V, high passives": dict(process="ss", temp=85, vdd=1.62, passives="high"),
 }
 
 # each bench with the figures shown and what counts as met: (figure, lowest, highest)
@@ -37,15 +38,36 @@ BENCHES = {
     "benches/whole.sp": [("f_ghz", None, None), ("div_vpk", 0.2, None), ("div_toggles", 1, None)],
 }
 POST = {"benches/whole.sp": "whole"}
+# benches of the whole macro, run on the extracted core (make extract)
+MACRO = ("benches/margin.sp", "benches/whole.sp")
+EXTRACTED = spice.ROOT / "build" / "extracted" / "vco_core_folded.spice"
+# the trim, where the untrimmed macro is weakest
+TRIMMED = ("ss, 85 C, 1.62 V, high passives", "ff, 85 C, 1.98 V, high passives")
+TRIM = [("amp_vpk", 0.5, None), ("freq_error_pct", None, 0.5), ("div_toggles", 1, None)]
+
+
+def macro(folder):
+    """The macro's file with the extracted core in place of the core's schematic."""
+    if not EXTRACTED.exists():
+        raise RuntimeError(f"{EXTRACTED} is missing: run make extract")
+    source = spice.ROOT / "circuits" / "dioptra_lc.spice"
+    text = source.read_text().replace(".include vco_core.spice", f".include {EXTRACTED}")
+    text = re.sub(r"(?m)^\.include (vco_buffer|coil)\.spice", lambda m: f".include {source.parent / m[1]}.spice", text)
+    (folder / "dioptra_lc.spice").write_text(text)
+    return folder / "dioptra_lc.spice"
 
 
 def run(deck, setting):
     folder = pathlib.Path(tempfile.mkdtemp(prefix="crossing_"))
     try:
+        if deck == "trim":
+            return trim(folder, setting)
         source = spice.ROOT / deck
         text = source.read_text()
         text = re.sub(r"(?im)^(\.include\s+)(?![/$])(\S+)",
                       lambda m: m[1] + str((source.parent / m[2]).resolve()), text)
+        if deck in MACRO:
+            text = text.replace(str(spice.ROOT / "circuits" / "dioptra_lc.spice"), str(macro(folder)))
         (folder / source.name).write_text(spice.at_corner(text, None, **setting))
         output = spice.run(folder / source.name, minutes=60)
         if deck in POST:
@@ -65,6 +87,25 @@ def run(deck, setting):
         shutil.rmtree(folder, ignore_errors=True)
 
 
+def trim(folder, setting):
+    """The trim bench, with the header and netlists that signoff would hand it."""
+    import os
+    import subprocess
+    header = folder / "header.spice"
+    header.write_text(spice.corner_header(None, **setting))
+    if not EXTRACTED.exists():
+        raise RuntimeError(f"{EXTRACTED} is missing: run make extract")
+    cells = folder / "cells.spice"
+    cells.write_text(EXTRACTED.read_text() + (spice.ROOT / "circuits" / "vco_buffer.spice").read_text())
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(cells), SIGNOFF_VDD=str(setting["vdd"]))
+    done = subprocess.run([sys.executable, "-m", "dioptra_lc.trim_bench"], cwd=spice.ROOT, env=environment,
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"trim: {(done.stderr or done.stdout).strip().splitlines()[-1]}")
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout)}
+
+
 def judge(figures, wanted):
     shown, met = [], True
     for name, low, high in wanted:
@@ -79,7 +120,7 @@ def judge(figures, wanted):
 
 def criteria():
     lines = []
-    for deck, wanted in BENCHES.items():
+    for deck, wanted in [*BENCHES.items(), ("trim (dioptra_lc.trim_bench)", TRIM)]:
         bounds = [f"{name} {'>= ' + str(low) if low is not None else ''}{' and ' if low is not None and high is not None else ''}"
                   f"{'<= ' + str(high) if high is not None else ''}" for name, low, high in wanted
                   if low is not None or high is not None]
@@ -95,13 +136,12 @@ def main(argv=None):
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         for crossing, setting in CROSSINGS.items():
-            for deck in BENCHES:
-                setting = dict(setting, corner=None) if False else setting
-                jobs[crossing, deck] = pool.submit(run, deck, {key: value for key, value in setting.items()})
+            for deck in [*BENCHES, *(["trim"] if crossing in TRIMMED else [])]:
+                jobs[crossing, deck] = pool.submit(run, deck, dict(setting))
     rows = []
     for (crossing, deck), job in jobs.items():
         try:
-            shown, met = judge(job.result(), BENCHES[deck])
+            shown, met = judge(job.result(), TRIM if deck == "trim" else BENCHES[deck])
         except RuntimeError as error:
             shown, met = f"no figures: {str(error).splitlines()[0]}", False
         rows.append(f"   * - {crossing}\n     - {deck}\n     - {shown}\n     - {'met' if met else 'not met'}")
@@ -118,8 +158,10 @@ TEMPLATE = """Crossings
 .. generated by dioptra_lc/crossings.py; do not edit
 
 Each block's shortest bench was run once, outside CI, at the crossings of process, supply,
-temperature and passives that the specification's ranges allow, on the schematic with estimated
-wire loads. The table was written by::
+temperature and passives that the specification's ranges allow. The block benches simulate each
+block's schematic; the margin, whole and trim benches simulate the whole macro on the extracted
+core (make extract), with the buffers and the macro's wiring on their schematics. The table was
+written by::
 
     {command}
 

@@ -72,3 +72,84 @@ names the test or run that covers the fix in this tree.
      - Bank first at T = 8, then the least T for 0.55 V at that bank code, then both neighbouring codes;
        an error instead of codes when the final check fails.
      - tests/test_trim.py (amplitude falling with code, uneven steps, bad measurements); trim bench.
+
+Review of the first cut
+-----------------------
+
+The first cut (every block on transistors, every row met on the schematic) was read again against
+the specification, together with four cases found in a second reading of the plan. Each finding
+below was shown with a worked case on the first cut's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The tank's wiring resistance was in no netlist, and capacitance-only extraction would not add
+       it: 0.75 ohm a side of leads and spine takes the slow_cold start-up margin from 2.84 to 2.0.
+     - high
+     - The spine is drawn as a met5 rail 76 um wide a side, marked as res_generic_m5 between the
+       blocks' tap pads, so extraction gives its resistance as devices; the schematic holds the same
+       devices (tests/test_layout.py holds the two together). The coil leads in dioptra_lc_wiring are
+       res_generic_m5, 60 um by 30 um, lengthened by the coil's skin factor. Budget 0.3 ohm a side.
+     - margin bench (spine_p_ohm, spine_n_ohm, lead_ohm); project row tank_series_resistance; every
+       row on the extracted core.
+   * - D2
+     - When EN falls, the slow copy of EN decays for about 50 ns, so an enable re-toggled within that
+       time gets no boost and t90 at slow_cold nearly doubles.
+     - medium
+     - xrearm empties the slow copy while EN is low.
+     - startup bench: a first edge, then EN low for 30 ns and a timed re-enable, at every corner
+       (t90_first_ns, t90_reenable_ns, each bias node's settling time).
+   * - D3
+     - The trim reads the tank amplitude, which no pin gives.
+     - medium
+     - Not built yet: the procedure's amplitude moves to OUTP - OUTN with the trim work that follows.
+     - signoff/pending.
+   * - D4
+     - The Leeson estimate's tail term counts the pair twice and misses frequency modulation.
+     - medium
+     - Not built yet: the estimate is reworked with the trim work that follows.
+     - signoff/pending.
+   * - D5
+     - An off bank switch, its plates held at VDD, saw 2.2 V across its gate oxide at fast_hot; a
+       varactor at VTUNE = 1.8 V saw 2.03 to 2.12 V.
+     - medium
+     - Off plates sit at VOFF (VDD/2) and on plates at VON (about 50 mV) from an EN-gated divider;
+       the varactor's coupling is half its inverted capacitance, so a third of the swing reaches its
+       gate; a 2 pF tail filter and line decoupling keep the tank's ripple off the code lines.
+     - oxide bench (every MOSFET's gate-source, gate-drain and drain-source voltage over a cycle,
+       T = 15, VTUNE at both ends, taken from the netlist so that it serves the extracted core);
+       project row oxide_voltage.
+   * - D6
+     - At slow_cold the mid code rose only 5.4 MHz from VTUNE = 0.9 V to 0 V against a largest bank
+       step of 18.8 MHz, so a part trimmed low could not be pulled up to 2.44 GHz.
+     - high
+     - Varactors five times wider (1000 um a side) behind coupling MIMs of half their inverted
+       capacitance; gates held at VSS and wells at VDD, which analysis showed to be the only
+       arrangement that keeps the midpoint low enough at ss and -40 C (doc/failures.rst).
+     - tuning bench (pull_up_mhz, pull_down_mhz, largest_step_mhz); project row pull_ratio.
+   * - D7
+     - The last trim step can reject the right bank code.
+     - medium
+     - Not built yet: comes with the trim work that follows.
+     - signoff/pending.
+   * - D8
+     - At ss, 85 C, 1.62 V with high passives the untrimmed macro is weak (0.395 V, gm_ratio 1.49,
+       the divider stage does not toggle).
+     - medium
+     - The trim is run there; the band is centred so that the trim reaches 2.44 GHz at that crossing.
+     - project rows trim_amplitude_hot_high_passives and trim_divider_hot_high_passives (slow_cold
+       at 85 C); trim_divider_toggles at every corner; doc/crossings.rst.
+   * - D9
+     - With one device a finger the extracted core would take CI past its time limit.
+     - high
+     - The simulated netlist is Magic's extraction with parallel fingers folded (dioptra_lc/fold.py,
+       every capacitor kept); transients start near their final amplitude from a 1 pC kick and are
+       shortened to what the settling gate needs; time steps of 5 ps (8 ps in start-up).
+     - CPU times and CI wall time in the README; tests/test_fold.py.

@@ -25,7 +25,9 @@ rbit2 drive2 b2 1k
 rbit3 drive3 b3 1k
 rbit4 drive4 b4 1k
 
-xbank tankp tankn b4 b3 b2 b1 b0 vdd 0 vco_bank
+* every spine tap of the bank on the driven tank
+ven en 0 {vdd}
+xbank tankp tankp tankp tankp tankp tankp tankp tankp tankn tankn tankn tankn tankn tankn tankn tankn b4 b3 b2 b1 b0 en voff von vdd 0 vco_bank
 
 .options noinit
 

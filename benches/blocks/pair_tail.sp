@@ -20,7 +20,7 @@ vt1 T1 0 0
 vt0 T0 0 0
 
 * the pair and its tail, with a probe in the tail
-xpair TANKP TANKN PAIRTAIL VBN VDD VSS vco_pair
+xpair TANKP TANKN PAIRTAIL VBN GATEP GATEN VDD VSS vco_pair
 vtail PAIRTAIL TAIL 0
 xtail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS VDD VSS vco_tail
 

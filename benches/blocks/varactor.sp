@@ -20,7 +20,7 @@ vtunedrive drive 0 0
 rtune drive vtune 1k
 ctune vtune 0 10p
 
-xvaractor tankp tankn vtune vdd 0 vco_varactor
+xvaractor tankp tankn vtune gatep gaten vdd 0 vco_varactor
 
 * fundamental of the differential current, in quadrature and in phase
 bquadrature quadrature 0 v = {(i(vtankn) - i(vtankp)) / 2 * cos(2 * pi * frequency * time)}
