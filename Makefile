@@ -48,6 +48,7 @@ crossings:
 clean:
 	rm -rf build
 
-# datasheet plots from the last signoff run
-plots:
+# datasheet plots from the last signoff run, and the drawn core
+plots: layout
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+	$(PYTHON) doc/layout_png.py build/gds/vco_core.gds doc/vco_core.png

@@ -54,3 +54,44 @@ Bench control scripts
    deck-wide .save, so each analysis names its own saves; a meas for the coil's self-resonance printed
    an extra figure, so it is found by interpolation instead; and a toggle flag that started at one
    stayed one when its transient failed, so it is now counted from the waveform.
+
+Varactor unable to pull the mid code up at slow_cold
+   With 200 um varactors the mid code at ss, -40 C, 1.62 V rose only 5.4 MHz from VTUNE = 0.9 V to
+   0 V against a largest bank step of 18.8 MHz: the C-V midpoint sat near 1.05 V, so the varactor
+   was near its least capacitance at mid-tune. Four arrangements were simulated with the tuning
+   bench at that corner. The well on VTUNE lowered the threshold but accumulated at low VTUNE, and
+   the pull up fell to 0.9 MHz. A gate bias of +0.15 V moved the midpoint up, 3.3 MHz. 400 um a side
+   gave 9.0 MHz. 1000 um a side behind 20 um coupling MIMs gave 10.5 MHz against the 9.4 MHz that
+   half the largest step needs. The varactor is now 1000 um a side, gates at VSS, well at VDD; the
+   coupling MIM is half its inverted capacitance, which also keeps its oxide under 1.98 V.
+
+Gate oxide over 1.98 V on the bank and the code lines
+   The off bank plates, held at VDD, carried the tank swing against a grounded switch gate: 2.2 V
+   across the oxide at ff, 85 C, 1.98 V. The on cells' plates at VSS, and the code lines, picked up
+   the tank's ripple through the switch overlap and the tail node, and lifted on-cell gates past the
+   supply. Off plates now sit at VOFF (about VDD/2) and on plates at VON (about 50 mV) from an
+   EN-gated divider with MIM decoupling; every code line has a 3 um by 2.5 um gate decoupler
+   returned to VON; and a 2 pF MIM from the tail to VSS keeps 2f0 off the tail node.
+
+Band moved by the larger varactor and by extraction
+   The 1000 um varactors added their fixed capacitance to the tank, and the extracted core added its
+   wiring, so the band fell: with 17 um fixed MIMs the extracted core gave 2.051 to 2.391 GHz at tt,
+   and tune_high at slow_cold came near the 2.52 GHz limit. The fixed MIMs are now 13.3 um, sized
+   from the extracted core's own capacitance so that both band edges keep about the same margin.
+
+Extracted core too slow to simulate in CI
+   Magic extracts every finger as its own device: 1093 MOSFET lines in the core instead of 173 in
+   the schematic, and the whole bench ran about four times slower. dioptra_lc/fold.py merges the
+   identical parallel fingers of one device into a single instance with the summed width and m,
+   and keeps every capacitor and metal resistor; the folded core has 204 MOSFET lines.
+
+Probes lost in the flat extracted netlist
+   Benches probed nets inside the core's blocks (the pair's drains, the bank's tap nets) by their
+   hierarchical names, which the extracted core does not have. Every net that a bench probes is a
+   port or a top-level net of vco_core (PAIRP, PAIRN, BANKP1 to BANKP8, BANKN1 to BANKN8, TAIL,
+   VBN, VARGATEP, VARGATEN, PAIRGATEP, PAIRGATEN), labelled in the layout's top cell.
+
+Off-state current printed negative
+   The off bench first printed the supply source's current as ngspice reports it, flowing into the
+   source's positive node, so the figure was negative and the lone upper limit was met only by its
+   sign. The bench negates it and takes the reference current out of the sum.
