@@ -165,6 +165,11 @@ written by::
 
     {command}
 
+The margin bench's bound is the start-up factor of two, which the specification sets at the slow,
+cold corner at 1.62 V. At 85 C it is held against the same bound to show how far the untrimmed
+core falls there, and the whole bench is run at untrimmed mid codes. The trim bench shows the codes
+that production trim returns at two of the weakest crossings.
+
 A bench counts as met when every bounded figure holds:
 
 .. list-table::
