@@ -30,7 +30,7 @@ let supply = @vsupply[dc]
 
 * carrier: amplitude and frequency in steady state
 save v(tankp) v(tankn)
-tran 2p 30n 0 5p
+tran 2p 30n 0 10p
 let vtank = v(tankp) - v(tankn)
 wrdata pn_tran.txt vtank
 destroy all

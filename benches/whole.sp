@@ -14,7 +14,7 @@ ikick xdut.tankn xdut.tankp pulse(0 10m 0.2n 20p 20p 100p)
 
 .save v(xdut.tankp) v(xdut.tankn) v(xdividerp.input) v(xdividern.input) v(outp) v(outn) v(ndivp) v(ndivn) i(vsupply)
 .control
-tran 2p 30n 0 5p
+tran 2p 30n 0 10p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
 let vdivp = v(xdividerp.input)
 let vdivn = v(xdividern.input)

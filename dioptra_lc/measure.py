@@ -70,12 +70,33 @@ def crossings(t, v, start, stop, rising=True):
     return t[index] + share * (t[index + 1] - t[index])
 
 
-def frequency(t, v, start, stop):
-    """Frequency in Hz from the rising zero crossings of a differential signal in the window."""
+def frequency(t, v, start, stop, trapezoidal=False):
+    """Frequency in Hz from the rising zero crossings of a differential signal in the window.
+
+    With trapezoidal=True the waveform is taken as ngspice's trapezoidal integration of the tank, which
+    turns each step h by 2 atan(w h / 2) instead of w h and so reads low by about (w h)^2 / 12 (0.18%
+    at 10 ps and 2.4 GHz). The frequency returned is then the w at which those turns, summed over the
+    run's own steps between the first and last crossing, make the whole cycles counted.
+    """
     times = crossings(t, v, start, stop)
     if len(times) < 3:
         raise MeasureError(f"only {len(times)} rising zero crossings between {start:g} and {stop:g} s")
-    return (len(times) - 1) / (times[-1] - times[0])
+    cycles, first, last = len(times) - 1, times[0], times[-1]
+    counted = cycles / (last - first)
+    if not trapezoidal:
+        return counted
+    t = np.asarray(t, dtype=float)
+    steps = np.diff(np.concatenate(([first], t[(t > first) & (t < last)], [last])))
+    omega = 2 * math.pi * counted
+    for _ in range(50):
+        excess = np.sum(2 * np.arctan(omega * steps / 2)) - 2 * math.pi * cycles
+        slope = np.sum(steps / (1 + (omega * steps / 2) ** 2))
+        omega -= excess / slope
+        if abs(excess) < 1e-12 * cycles:
+            break
+    else:
+        raise MeasureError("the trapezoidal correction of the frequency did not converge")
+    return omega / (2 * math.pi)
 
 
 def amplitude(t, v, start, stop):
@@ -182,12 +203,12 @@ def settling_time(t, v, start, stop, period, cycles=5, tolerance=0.01):
     return float(edges[outside[-1]] + window - start)
 
 
-def oscillation(t, v, window=WINDOW, floor=FLOOR, tolerance=TOLERANCE):
+def oscillation(t, v, window=WINDOW, floor=FLOOR, tolerance=TOLERANCE, trapezoidal=False):
     """Frequency and final amplitude from the last window, or an error if the tank has not settled."""
     ok, final, reason = settled(t, v, window, floor, tolerance)
     if not ok:
         raise MeasureError(reason)
-    return frequency(t, v, t[-1] - window, t[-1]), final
+    return frequency(t, v, t[-1] - window, t[-1], trapezoidal), final
 
 
 def tuning_figures(table):

@@ -1,7 +1,8 @@
 """Figures of the oscillator benches, from the waveforms and tables that each deck writes.
 
 A bench whose tank has not settled prints no figure and exits non-zero, so that a dead or ringing
-tank never passes.
+tank never passes. Every deck integrates with ngspice's default trapezoidal rule, so frequencies are
+corrected for its phase error at the run's own time steps (measure.frequency).
 """
 
 import argparse
@@ -49,7 +50,7 @@ def whole(args):
     table = measure.read_table(_folder(args) / "whole.txt",
                                ["time", "vtank", "vdivp", "vdivn", "outp", "outn", "ndivp", "ndivn", "isupply"])
     t, vdd = table["time"], _vdd(args)
-    freq, amp = measure.oscillation(t, table["vtank"])
+    freq, amp = measure.oscillation(t, table["vtank"], trapezoidal=True)
     end = t[-1]
     start = end - WINDOW
     inside = t >= start
@@ -82,7 +83,7 @@ def startup(args):
     first = t < args.low
     figures, amplitude = {}, {}
     for name, edge, part in (("first", args.edge, first), ("reenable", args.again, ~first)):
-        freq, amplitude[name] = measure.oscillation(t[part], v[part])
+        freq, amplitude[name] = measure.oscillation(t[part], v[part], trapezoidal=True)
         figures[f"t90_{name}_ns"] = measure.t90(t[part], v[part], edge) * 1e9
         for node in BIAS_NODES:
             stop = args.low if name == "first" else t[-1]
@@ -108,7 +109,7 @@ def tuning(args):
         volts = int(millivolts) / 1000
         table = measure.read_table(path, ["time", "vtank"])
         try:
-            freq, _ = measure.oscillation(table["time"], table["vtank"], window=args.window)
+            freq, _ = measure.oscillation(table["time"], table["vtank"], window=args.window, trapezoidal=True)
         except MeasureError as error:
             raise MeasureError(f"bank code {code} at VTUNE {volts:g} V: {error}") from None
         if code != "mid":
@@ -146,7 +147,7 @@ def _scaled(folder, prefix, column):
 def phase_noise(args):
     folder, temp_k = _folder(args), _temp(args) + 273.15
     wave = measure.read_table(folder / "pn_tran.txt", ["time", "vtank"])
-    f0, vpk = measure.oscillation(wave["time"], wave["vtank"])
+    f0, vpk = measure.oscillation(wave["time"], wave["vtank"], trapezoidal=True)
 
     # tank with every load on it: loss with the pair cut, susceptance with the core biased
     on = measure.read_table(folder / "pn_ac_on.txt", ["frequency", "gload", "bload", "bcore"])

@@ -95,3 +95,27 @@ Off-state current printed negative
    The off bench first printed the supply source's current as ngspice reports it, flowing into the
    source's positive node, so the figure was negative and the lone upper limit was met only by its
    sign. The bench negates it and takes the reference current out of the sum.
+
+Lowest frequency above its limit at fast_hot on the extracted core
+   With 13.3 um fixed MIMs the extracted core gave f_low 2.3661 GHz at fast_hot against the
+   2.36 GHz limit, while slow_cold kept 2.5705 GHz against 2.52 GHz (signoff sim tuning on the
+   extracted core, one run at each corner). Both edges move with the fixed capacitance, so the MIMs
+   were sized from the two readings to give each edge the same relative margin: 13.75 um.
+
+Frequency still drifting after a short run at slow_cold
+   At slow_cold a 60 ns run of the extracted macro at code 0 read 2.5706 GHz over its first 10 ns
+   and 2.5788 GHz at 57.5 ns, still rising; at fast_hot it did not move. The kick shifts the tank's
+   common mode, which the coupling MIMs carry to the pair gates and the replica node VBN (about
+   45 mV), and they relax through the 7 kohm gate resistors and the replica with about 30 ns;
+   the tail voltage follows, and with it the frequency (about 0.3 MHz a millivolt). A varactor
+   bias resistor a quarter as long gave the same drift, so it is not the cause. The trim bench now
+   takes its figures from an 80 ns run at the codes that the procedure returns; the tuning bench's
+   7 ns points keep a reading below the settled frequency at slow_cold, which only lowers f_high
+   there and moves adjacent codes alike.
+
+Frequencies read low by the trapezoidal rule
+   ngspice's trapezoidal rule turns each step h by 2 atan(w h / 2) instead of w h, so an
+   oscillator reads low by about (w h)^2 / 12: runs of the extracted macro at 2.5, 5 and 10 ps
+   steps read 2.32650, 2.32572 and 2.32253 GHz at the same point. measure.frequency now solves
+   for the w that makes the run's own steps add up to the cycles counted; the three runs then give
+   2.32676, 2.32675 and 2.32666 GHz, so the benches run at 10 ps steps for half the CPU time.

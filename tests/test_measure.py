@@ -29,6 +29,32 @@ def test_frequency_ignores_a_dc_free_offset_of_phase():
     assert measure.frequency(t, v, 5e-9, 20e-9) == pytest.approx(2.36e9, rel=2e-4)
 
 
+def trapezoidal_tank(t, f0):
+    """An undamped LC tank integrated by the trapezoidal rule on the time points t, as ngspice does."""
+    omega = 2 * math.pi * f0
+    state, out = np.array([0.0, 0.6]), [0.0]
+    system = np.array([[0.0, omega], [-omega, 0.0]])
+    for h in np.diff(t):
+        step = np.linalg.solve(np.eye(2) - h / 2 * system, np.eye(2) + h / 2 * system)
+        state = step @ state
+        out.append(state[0])
+    return np.array(out)
+
+
+def test_trapezoidal_tank_reads_low_and_is_corrected():
+    t = np.arange(0, 20e-9 + 5e-12, 10e-12)
+    v = trapezoidal_tank(t, F0)
+    counted = measure.frequency(t, v, 5e-9, 20e-9)
+    assert counted == pytest.approx(F0 * (1 - (2 * math.pi * F0 * 10e-12) ** 2 / 12), rel=2e-4)
+    assert measure.frequency(t, v, 5e-9, 20e-9, trapezoidal=True) == pytest.approx(F0, rel=5e-5)
+
+
+def test_trapezoidal_correction_follows_uneven_steps():
+    t = uneven_time(20e-9, step=8e-12, seed=3)
+    v = trapezoidal_tank(t, 2.36e9)
+    assert measure.frequency(t, v, 5e-9, 20e-9, trapezoidal=True) == pytest.approx(2.36e9, rel=5e-5)
+
+
 def test_rising_and_falling_crossings_are_half_a_period_apart():
     t = np.linspace(0, 5e-9, 50001)
     v = np.sin(2 * math.pi * F0 * t)
