@@ -15,7 +15,7 @@ layout:
 
 extract: layout
 	signoff extract signoff/vco_core.toml vco_core
-	$(PYTHON) -m dioptra_lc.fold build/extracted/vco_core.spice build/extracted/vco_core_folded.spice
+	$(PYTHON) -m dioptra_lc.fold --spine build/extracted/vco_core.spice build/extracted/vco_core_folded.spice
 
 # the main job: the whole macro at typical, mid codes, on the extracted core
 whole: extract

@@ -10,7 +10,7 @@
 xdut vdd 0 en iref vtune b4 b3 b2 b1 b0 t3 t2 t1 t0 outp outn dioptra_lc
 
 * differential kick of 1 pC, so that the tank starts near its final amplitude
-* Each point is an 8 ns run at steps of 10 ps: the kick's overshoot of up to 7% has decayed by 4 ns,
+* Each point is a 9 ns run at steps of 10 ps: the kick's overshoot of up to 7% has decayed by 5 ns,
 * the post compares the amplitude of the last two 2 ns windows and corrects the trapezoidal rule's
 * phase error (0.18% at 10 ps), which leaves under 0.01%.
 * At slow_cold the bias of the pair gates still relaxes after the kick (about 30 ns), so these
@@ -44,7 +44,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   foreach millivolts 0 1800
     let volts = $millivolts / 1000
     alter vtune dc = $&volts
-    tran 2p 8n 0 10p
+    tran 2p 9n 0 10p
     let vtank = v(xdut.tankp) - v(xdut.tankn)
     wrdata tune_{$code}_{$millivolts}.txt vtank
     destroy all
@@ -60,7 +60,7 @@ alter vb0 dc = 0
 foreach millivolts 450 750 900 1050 1350
   let volts = $millivolts / 1000
   alter vtune dc = $&volts
-  tran 2p 8n 0 10p
+  tran 2p 9n 0 10p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   wrdata tune_mid_{$millivolts}.txt vtank
   destroy all

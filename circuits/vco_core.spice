@@ -12,8 +12,8 @@ xbank BANKP1 BANKP2 BANKP3 BANKP4 BANKP5 BANKP6 BANKP7 BANKP8 BANKN1 BANKN2 BANK
 
 * fixed tank capacitance
 * two mims across the tank, top plates on opposite nodes so that each node carries one bottom plate
-xfixedp TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=13.75 l=13.75
-xfixedn TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=13.75 l=13.75
+xfixedp TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xfixedn TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 
 * tank spine, a met5 rail 76 um wide a side from the coil terminals past each block's tap
 * the lengths are those that layout/vco_core.py draws between tap pads

@@ -60,7 +60,8 @@ xcvbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=2 ad=1.45 as=1.45 pd=10.
 * the replica current alone takes over 100 ns to do. For about 45 ns, until a slow copy of EN
 * crosses the inverter, four more units feed the replica mirror; the replica diode clamps VBN.
 xdly EN ENSLOW VSS sky130_fd_pr__res_high_po w=0.35 l=97
-xcdly ENSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* ENSLOW on the bottom plate: the top plate, at VSS, lies under the tank spine and screens it
+xcdly VSS ENSLOW sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xbip BOOSTON ENSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xbin BOOSTON ENSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xbsw REPP BOOSTON BOOST VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -9,6 +9,12 @@ on the other), so the folded device takes the mean area and the mean sidewall. J
 current are linear in area and sidewall, so m times the mean is the sum. The sidewall is the
 perimeter less the gate edge (the width), which the model clamps at zero, so the mean is taken of
 the clamped sidewalls. Every other line, each capacitor and resistor among them, is kept as it is.
+
+With --spine, the body of each tank spine resistor is tied back to its conductor. Magic gives the
+metal under a resistor marker to the device and the body's capacitance to a net of its own, which
+signoff holds with a 1e15 ohm resistor to ground, so that the tank would carry none of the spine's
+capacitance. Each spine resistor is split into two halves of its length with the body net between
+them, the T model of a short distributed line; layout/vco_core.py names the bodies.
 """
 
 import argparse
@@ -90,10 +96,49 @@ def fold(text):
     return "\n".join(out), before, after
 
 
+RESISTOR = re.compile(r"^sky130_fd_pr__res_generic_m\d$", re.I)
+
+
+def tie_bodies(text, bodies):
+    """The netlist with each body net of bodies {net: (end, end)} between two halves of its resistor."""
+    wanted = {net.lower(): {a.lower(), b.lower()} for net, (a, b) in bodies.items()}
+    tied, out = set(), []
+    floating = {words[1].lower() for words in map(str.split, text.split("\n"))
+                if len(words) == 4 and words[0].lower().startswith("rfloat") and words[2] == "0"}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("rfloat") and words[1].lower() in wanted:
+            continue
+        if len(words) >= 4 and words[0][:1].lower() == "r" and RESISTOR.match(words[3]):
+            ends = {words[1].lower(), words[2].lower()}
+            body = [net for net, pair in wanted.items() if pair == ends]
+            if len(body) == 1:
+                values = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+                if "l" not in values:
+                    raise FoldError(f"a spine resistor has no length: {line!r}")
+                half = f"l={number(values['l']) / 2:.6g}"
+                rest = [word if not word.lower().startswith("l=") else half for word in words[4:]]
+                out.append(" ".join([words[0] + "a", words[1], body[0], words[3], *rest]))
+                out.append(" ".join([words[0] + "b", body[0], words[2], words[3], *rest]))
+                tied.add(body[0])
+                continue
+        out.append(line)
+    if tied != set(wanted):
+        raise FoldError(f"no spine resistor between the ends of {', '.join(sorted(set(wanted) - tied))}")
+    missing = set(wanted) - floating
+    if missing:
+        raise FoldError(f"the extraction holds no floating body net {', '.join(sorted(missing))}")
+    loose = sorted(net for net in floating - set(wanted) if net.endswith("_m5"))
+    if loose:
+        raise FoldError(f"floating met5 that is no spine body: {', '.join(loose)}")
+    return "\n".join(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("--spine", action="store_true", help="tie the spine resistors' bodies (layout/vco_core.py)")
     args = parser.parse_args(argv)
     source = pathlib.Path(args.source)
     if not source.exists():
@@ -101,13 +146,16 @@ def main(argv=None):
         return 1
     try:
         text, before, after = fold(source.read_text())
+        if args.spine:
+            from layout import vco_core
+            text = tie_bodies(text, vco_core.bodies())
     except FoldError as error:
         print(f"fold: {source}: {error}", file=sys.stderr)
         return 1
     target = pathlib.Path(args.target)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(f"* {source.name} with parallel fingers folded by dioptra_lc/fold.py\n" + text)
-    print(f"fold: {before} MOSFET lines into {after}")
+    print(f"fold: {before} MOSFET lines into {after}" + (", spine bodies tied" if args.spine else ""))
     return 0
 
 

@@ -100,7 +100,25 @@ Lowest frequency above its limit at fast_hot on the extracted core
    With 13.3 um fixed MIMs the extracted core gave f_low 2.3661 GHz at fast_hot against the
    2.36 GHz limit, while slow_cold kept 2.5705 GHz against 2.52 GHz (signoff sim tuning on the
    extracted core, one run at each corner). Both edges move with the fixed capacitance, so the MIMs
-   were sized from the two readings to give each edge the same relative margin: 13.75 um.
+   were sized from the two readings to give each edge the same relative margin: 13.75 um. They
+   were sized again once the spine's own capacitance reached the tank (below).
+
+Spine capacitance missing from the extracted tank
+   Magic extracts the met5 under each res_generic_m5 marker as the resistor and gives the body's
+   capacitance to a net of its own with no conductor to either end; signoff holds such a net with
+   a 1e15 ohm resistor to ground. The 18 body nets carried about 100 fF a side to VSS and up to
+   35 fF to the pair gates, the tail and the slow enable node, none of it on the tank. Tying each
+   body to the middle of its resistor (dioptra_lc/fold.py --spine, with the names from
+   layout/vco_core.py) lowered the band by about 2% (f_high 2.4844 GHz at slow_cold against
+   2.52 GHz); the fixed MIMs went from 13.75 um to 12.9 um, sized from the two band edges to give
+   them equal margins.
+
+Slow enable node over 1.98 V at fast_hot
+   With the extracted core the oxide bench found 1.988 V across the boost inverter's gate (xbin)
+   and the re-arm switch (xrearm) at fast_hot, and 2.006 V once the spine bodies were tied: the
+   delay capacitor xcdly had ENSLOW on its top plate, right under the tank spine, which put 28 fF
+   of the tank's swing onto a node held only by the 97 um delay resistor. xcdly now has ENSLOW on
+   its bottom plate and VSS on its top plate, which screens it; the coupling fell to 5 fF.
 
 Frequency still drifting after a short run at slow_cold
    At slow_cold a 60 ns run of the extracted macro at code 0 read 2.5706 GHz over its first 10 ns

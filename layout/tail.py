@@ -415,14 +415,19 @@ def right(cell, ends, ports):
     via2(cell, xs["EN"], 28.0)
     vertical(cell, xs["EN"], 28.0, EN_Y)
 
+    # xcdly has ENSLOW on its bottom plate and VSS on its top plate, which lies under the tank spine
+    # and so screens ENSLOW from the tank's swing; the met3 track runs on into the bottom plate
     x, y = centre(xdly["b"]), tracks["ENSLOW"]
     point_via(cell, x, mid(xdly["b"]), "m1", "m4")
     d.rect(cell, "m4", x - 0.25, y - 0.5, x + 0.25, mid(xdly["b"]))
-    d.mim(cell, CDLY_X, CTAIL_Y, CDLY, CDLY)
-    d.rect(cell, "m4", x - 0.25, y - 0.5, CDLY_X + 1.0, y + 0.5)
+    plate = d.mim(cell, CDLY_X, CTAIL_Y, CDLY, CDLY)
     point_via(cell, x, y, "m3", "m4")
     track(cell, y, xs["ENSLOW"], x)
-    plate_to_rail(cell, CDLY_X, CDLY)
+    d.rect(cell, "m3", x, y - 0.2, plate["bottom"][0] + 0.5, y + 0.2)
+    # the top plate reaches out past the capm's left edge to a via stack on the VSS rail's met2,
+    # whose met3 keeps 1.4 um from the capm (capm.11) and the bottom plate (capm.2b)
+    landing = d.via_stack(cell, (CDLY_X - 3.4, VSS_RAIL[0] + 0.2, CDLY_X - 1.4, VSS_RAIL[1] - 0.2), "m2", "m4")
+    d.rect(cell, "m4", landing[0], landing[1], plate["top"][0] + 0.5, landing[3])
 
 
 def plate_to_rail(cell, x, w):

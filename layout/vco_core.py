@@ -10,6 +10,7 @@ lines. VSS and VDD are met3 straps up the left and right sides.
 """
 
 import pathlib
+import re
 import sys
 
 import gdstk
@@ -64,6 +65,24 @@ def node(part, port):
     if part == "vco_pair":
         return "PAIRP"
     return "BANKP" + port.split("_")[1]
+
+
+def bodies(parts=None):
+    """{Magic's name of each spine resistor's body: (upper node, lower node)}, both sides.
+
+    Magic extracts the metal under the resistor marker as the device, and gives the body's own
+    capacitance to a net of its own, named after the body's lower-left corner, with no conductor to
+    either end; dioptra_lc/fold.py ties each body back to the middle of its resistor.
+    """
+    parts = parts or stack()
+    found = {}
+    for side, x0 in (("TANKP", -RAIL[1]), ("TANKN", RAIL[0])):
+        bands = taps(parts, side)
+        names = [re.sub(r"P(\d*)$", side[-1] + r"\1", node(name, port)) for _, _, name, port in bands]
+        for (_, _, _, _), (_, high, _, _), upper, lower in zip(bands, bands[1:], names, names[1:]):
+            corner = "_".join(f"{value:g}".replace("-", "n").replace(".", "_") for value in (x0, high))
+            found[f"net_{corner}_m5"] = (upper, lower)
+    return found
 
 
 def spine(cell, parts, top):

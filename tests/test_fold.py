@@ -84,3 +84,35 @@ def test_a_netlist_without_mosfets_or_with_a_broken_line_fails():
 
 def test_a_missing_file_fails(tmp_path):
     assert fold.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+SPINE = """* spine of two resistors
+.subckt core TANKP PAIRP BANKP1 VSS
+R1 TANKP pairp sky130_fd_pr__res_generic_m5 w=76 l=28
+R2 pairp bankp1 sky130_fd_pr__res_generic_m5 w=76 l=76
+Cw0 net_n82_311_4_m5 VSS 1e-14
+Cw1 net_n82_229_5_m5 VSS 3e-14
+Rfloat0 net_n82_229_5_m5 0 1e15
+Rfloat1 net_n82_311_4_m5 0 1e15
+.ends core
+"""
+BODIES = {"net_n82_311_4_m5": ("TANKP", "PAIRP"), "net_n82_229_5_m5": ("PAIRP", "BANKP1")}
+
+
+def test_spine_bodies_sit_between_two_halves_of_their_resistor():
+    text = fold.tie_bodies(SPINE, BODIES)
+    lines = [line.split() for line in text.split("\n") if line.startswith("R")]
+    assert ["R2a", "pairp", "net_n82_229_5_m5", "sky130_fd_pr__res_generic_m5", "w=76", "l=38"] in lines
+    assert ["R2b", "net_n82_229_5_m5", "bankp1", "sky130_fd_pr__res_generic_m5", "w=76", "l=38"] in lines
+    assert not any(words[0].startswith("Rfloat") for words in lines)
+    assert "Cw1 net_n82_229_5_m5 VSS 3e-14" in text
+
+
+def test_a_body_without_its_resistor_fails():
+    with pytest.raises(FoldError, match="no spine resistor"):
+        fold.tie_bodies(SPINE, {**BODIES, "net_6_37_m5": ("BANKN7", "BANKN8")})
+
+
+def test_floating_met5_that_is_no_body_fails():
+    with pytest.raises(FoldError, match="no spine body"):
+        fold.tie_bodies(SPINE + "Rfloat2 net_6_500_m5 0 1e15\n", BODIES)
