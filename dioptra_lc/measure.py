@@ -37,6 +37,17 @@ def read_table(path, names=None):
     return table
 
 
+def collapse_repeats(table):
+    """The table with each run of equal time stamps reduced to its last row.
+
+    ngspice can write several rows at one time stamp where it cuts its step at a source's breakpoint;
+    the last is the accepted solution. Time that goes backwards is left for _checked to refuse.
+    """
+    t = np.asarray(table["time"], dtype=float)
+    keep = np.append(np.diff(t) != 0, True)
+    return {name: np.asarray(values)[keep] for name, values in table.items()}
+
+
 def _checked(t, v):
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape:

@@ -76,7 +76,8 @@ BIAS_NODES = ["vcommon", "vbn", "nbias", "buffer_bias", "pair_gate", "varactor_g
 
 
 def startup(args):
-    table = measure.read_table(_folder(args) / "startup.txt", ["time", "vtank", *BIAS_NODES])
+    # the enable edges are breakpoints, where ngspice may write a time stamp more than once
+    table = measure.collapse_repeats(measure.read_table(_folder(args) / "startup.txt", ["time", "vtank", *BIAS_NODES]))
     t, v = table["time"], table["vtank"]
     if not args.edge < args.low < args.again < t[-1]:
         raise MeasureError(f"edges at {args.edge:g}, {args.low:g} and {args.again:g} s do not fit the run")

@@ -125,7 +125,8 @@ below was shown with a worked case on the first cut's own runs.
        gate; a 2 pF tail filter and line decoupling keep the tank's ripple off the code lines.
      - oxide bench (every MOSFET's gate-source, gate-drain and drain-source voltage over a cycle,
        T = 15, VTUNE at both ends, taken from the netlist so that it serves the extracted core);
-       project row oxide_voltage.
+       project row oxide_voltage, met on the extracted core at tt and slow_cold and missed at
+       fast_hot (1.996 V on the EN line), which signoff/pending keeps with its two attempts.
    * - D6
      - At slow_cold the mid code rose only 5.4 MHz from VTUNE = 0.9 V to 0 V against a largest bank
        step of 18.8 MHz, so a part trimmed low could not be pulled up to 2.44 GHz.
@@ -144,12 +145,18 @@ below was shown with a worked case on the first cut's own runs.
        the divider stage does not toggle).
      - medium
      - The trim is run there; the band is centred so that the trim reaches 2.44 GHz at that crossing.
+       On the extracted core it returns B = 5, T = 9 with 0.559 V and the divider stage toggling
+       (signoff run of 2026-12-25).
      - project rows trim_amplitude_hot_high_passives and trim_divider_hot_high_passives (slow_cold
        at 85 C); trim_divider_toggles at every corner; doc/crossings.rst.
    * - D9
      - With one device a finger the extracted core would take CI past its time limit.
      - high
      - The simulated netlist is Magic's extraction with parallel fingers folded (dioptra_lc/fold.py,
-       every capacitor kept); transients start near their final amplitude from a 1 pC kick and are
-       shortened to what the settling gate needs; time steps of 5 ps (8 ps in start-up).
-     - CPU times and CI wall time in the README; tests/test_fold.py.
+       every capacitor kept, the spine resistors' bodies tied to the tank); transients start near
+       their final amplitude from a kick and are shortened to what the settling gate needs (tuning
+       points of 9 ns); time steps of 10 ps (8 ps in start-up), with frequencies corrected for the
+       trapezoidal rule's phase error at the run's own steps (measure.frequency). The benches of the
+       extracted macro took 71 core-minutes in the signoff run of 2026-12-25.
+     - CPU times and CI wall time in the README; tests/test_fold.py; tests/test_measure.py
+       (trapezoidal correction).

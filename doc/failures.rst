@@ -137,3 +137,11 @@ Frequencies read low by the trapezoidal rule
    steps read 2.32650, 2.32572 and 2.32253 GHz at the same point. measure.frequency now solves
    for the w that makes the run's own steps add up to the cycles counted; the three runs then give
    2.32676, 2.32675 and 2.32666 GHz, so the benches run at 10 ps steps for half the CPU time.
+
+Start-up figures refused at a repeated time stamp
+   On the schematic at tt (signoff sim --schematic of 2026-12-25) the startup bench printed no
+   figure: ngspice wrote several rows at 115 ns, the falling enable edge, where it cuts its step at
+   the source's breakpoint, and the reader refuses time that does not rise. The startup post now
+   keeps the last row of each repeated time stamp (measure.collapse_repeats), the accepted solution;
+   time that goes backwards is still refused. The post, run again on that run's waveform, gives
+   t90 = 51.5 ns.

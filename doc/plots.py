@@ -23,7 +23,7 @@ def tuning():
             codes, freqs = [], []
             for code in range(32):
                 table = measure.read_table(folder / f"tune_{code}_{millivolts}.txt", ["time", "vtank"])
-                freqs.append(measure.oscillation(table["time"], table["vtank"], window=2.5e-9)[0] / 1e9)
+                freqs.append(measure.oscillation(table["time"], table["vtank"], window=2e-9, trapezoidal=True)[0] / 1e9)
                 codes.append(code)
             axes.plot(codes, freqs, style, color=colour, label=f"{corner}, VTUNE {int(millivolts) / 1000:g} V")
     axes.axhspan(2.36, 2.52, color="0.9", zorder=0)
@@ -39,7 +39,7 @@ def tuning():
 def startup():
     figure, axes = plt.subplots(figsize=(6, 3.0), dpi=100)
     for corner, colour in CORNERS.items():
-        table = measure.read_table(RUN / "startup" / corner / "startup.txt", ["time", "vtank"])
+        table = measure.collapse_repeats(measure.read_table(RUN / "startup" / corner / "startup.txt", ["time", "vtank"]))
         times, peaks = measure.cycle_peaks(table["time"], table["vtank"])
         axes.plot(times * 1e9, peaks, color=colour, label=corner)
     axes.axvline(5, color="0.5", linewidth=0.8)

@@ -292,3 +292,16 @@ def test_divider_toggling_at_half_the_rate_fails():
     vdd, freq = 1.8, 2.44e9
     half = vdd / 2 + 0.8 * np.sin(np.pi * freq * t)
     assert measure.divider_toggles(t, half, half, vdd, freq) == 0.0
+
+
+def test_repeated_time_stamps_keep_their_last_row():
+    table = {"time": np.array([0.0, 1.0, 1.0, 1.0, 2.0]), "v": np.array([0.0, 0.5, 0.6, 0.7, 1.0])}
+    found = measure.collapse_repeats(table)
+    assert list(found["time"]) == [0.0, 1.0, 2.0]
+    assert list(found["v"]) == [0.0, 0.7, 1.0]
+
+
+def test_time_going_back_is_still_refused_after_collapsing_repeats():
+    table = measure.collapse_repeats({"time": np.array([0.0, 2.0, 1.0, 3.0]), "v": np.zeros(4)})
+    with pytest.raises(MeasureError, match="rise strictly"):
+        measure.amplitude(table["time"], table["v"], 0.0, 3.0)
