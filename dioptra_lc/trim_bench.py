@@ -23,7 +23,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def body(bank, tail, stop=STOP, name=None):
+def body(stop, wave):
     return "\n".join([
         "* kick of 1 pC, so that the tank starts near its final amplitude",
         "ikick xdut.tankn xdut.tankp pulse(0 10m 0.2n 20p 20p 100p)",
@@ -35,7 +35,7 @@ def body(bank, tail, stop=STOP, name=None):
         "let vtank = v(xdut.tankp) - v(xdut.tankn)",
         "let ndivp = v(ndivp)",
         "let ndivn = v(ndivn)",
-        f"wrdata {name or f'tank_{bank}_{tail}'}.txt vtank ndivp ndivn",
+        f"wrdata {wave}.txt vtank ndivp ndivn",
         ".endc",
     ])
 
@@ -44,7 +44,7 @@ def simulate(bank, tail, folder, header, netlist, stop=STOP):
     name = f"trim_{bank}_{tail}" if stop == STOP else f"check_{bank}_{tail}"
     wave = f"tank_{bank}_{tail}" if stop == STOP else f"check_wave_{bank}_{tail}"
     deck = spice.macro_deck(f"* trim measurement at B = {bank}, T = {tail}, {stop}", header, netlist,
-                            {"bank": bank, "tail": tail, "tune": 0.9, "enable": 1}, body(bank, tail, stop, wave))
+                            {"bank": bank, "tail": tail, "tune": 0.9, "enable": 1}, body(stop, wave))
     (folder / f"{name}.sp").write_text(deck)
     try:
         spice.run(folder / f"{name}.sp", minutes=30, log=folder / f"{name}.log")

@@ -338,13 +338,7 @@ def schematic():
 
 
 def main():
-    path = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/vco_bank.gds")
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, ports = draw(lib)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(path)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"wrote {path}: {cell.name} from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+    _, ports = d.write(draw, "build/gds/vco_bank.gds")
     if len(sys.argv) > 2:
         spice = pathlib.Path(sys.argv[2])
         spice.parent.mkdir(parents=True, exist_ok=True)

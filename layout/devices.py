@@ -7,6 +7,8 @@ rectangles that a caller connects to, as (x0, y0, x1, y1).
 """
 
 import math
+import pathlib
+import sys
 
 import gdstk
 
@@ -332,3 +334,18 @@ def metal_res(cell, layer, x, y, w, l, lead=1.0):
     rect(cell, layer + "res", x + lead, y, x + lead + l, y + w)
     return {"a": (snap(x), snap(y), snap(x + lead), snap(y + w)),
             "b": (snap(x + lead + l), snap(y), snap(x + 2 * lead + l), snap(y + w))}
+
+
+def write(draw, default):
+    """Draw a cell into a new library and write it to the path on the command line (or default).
+
+    Prints the cell's extent and returns what draw returns: (cell, its ports or parts).
+    """
+    path = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else default)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell, found = draw(lib)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(path)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"wrote {path}: {cell.name} from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+    return cell, found

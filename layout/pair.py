@@ -12,8 +12,6 @@ and rises through via3 and via4 arrays to a met5 pad at the top edge. xcn (botto
 xrn sit at x < 0; xcp and xrp are their mirror images.
 """
 
-import pathlib
-import sys
 
 import gdstk
 
@@ -180,13 +178,7 @@ def draw(lib=None):
 
 
 def main():
-    path = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/vco_pair.gds")
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, ports = draw(lib)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(path)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"wrote {path}: {cell.name} from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+    _, ports = d.write(draw, "build/gds/vco_pair.gds")
     for name, (layer, box) in ports.items():
         print(f"  {name:5s} {layer} {box}")
 

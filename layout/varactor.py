@@ -20,8 +20,6 @@ each bottom plate reaches over to the other side's sheet: xfixedp's in the lower
 xfixedn's in the upper half.
 """
 
-import pathlib
-import sys
 
 import gdstk
 
@@ -212,13 +210,7 @@ def draw(lib=None):
 
 
 def main():
-    path = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/vco_varactor_fixed.gds")
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, ports = draw(lib)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(path)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"wrote {path}: {cell.name} from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+    _, ports = d.write(draw, "build/gds/vco_varactor_fixed.gds")
     for name, (layer, box) in ports.items():
         print(f"  {name:5s} {layer} {box}")
 

@@ -9,9 +9,7 @@ extraction gives its resistance as res_generic_m5 devices, the same as the schem
 lines. VSS and VDD are met3 straps up the left and right sides.
 """
 
-import pathlib
 import re
-import sys
 
 import gdstk
 
@@ -79,7 +77,7 @@ def bodies(parts=None):
     for side, x0 in (("TANKP", -RAIL[1]), ("TANKN", RAIL[0])):
         bands = taps(parts, side)
         names = [re.sub(r"P(\d*)$", side[-1] + r"\1", node(name, port)) for _, _, name, port in bands]
-        for (_, _, _, _), (_, high, _, _), upper, lower in zip(bands, bands[1:], names, names[1:]):
+        for (_, high, _, _), upper, lower in zip(bands[1:], names, names[1:]):
             corner = "_".join(f"{value:g}".replace("-", "n").replace(".", "_") for value in (x0, high))
             found[f"net_{corner}_m5"] = (upper, lower)
     return found
@@ -160,13 +158,7 @@ def draw(lib=None):
 
 
 def main():
-    path = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/vco_core.gds")
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, parts = draw(lib)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(path)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"wrote {path}: {cell.name} from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+    _, parts = d.write(draw, "build/gds/vco_core.gds")
     for upper, lower, length in segments(parts):
         print(f"  spine {upper} to {lower}: l = {length}")
 
