@@ -145,3 +145,10 @@ Start-up figures refused at a repeated time stamp
    keeps the last row of each repeated time stamp (measure.collapse_repeats), the accepted solution;
    time that goes backwards is still refused. The post, run again on that run's waveform, gives
    t90 = 51.5 ns.
+
+Tuning points not settled when shortened
+   To fit the CI budget the tuning points were cut from 10 ns to 7 ns, and the post refused bank
+   code 0 at slow_cold and fast_hot (the amplitude moved 3.0% and 4.9% between the last two
+   2.5 ns windows): the 1 pC kick overshoots the final amplitude by up to 7%, which decays over
+   about 5 ns. At 8 ns with 2 ns windows the post refused code 24 at tt and in four mismatch
+   samples (2.3%). The points are now 9 ns long, measured over the last two 2 ns windows.
