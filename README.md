@@ -251,7 +251,8 @@ once on 8 cores:
 That is 71 core-minutes in all for the benches; the configuration took 623 s of wall time on 8
 cores. The core's own configuration (DRC, LVS, extraction, core_range, the layout fault) takes
 about one minute. `.ci/run` on a clean clone, tests, layout and extraction included, took 628 s of
-wall time on 8 cores on 2026-12-25 and printed the same values as the run above; on a 2-core
+wall time on 8 cores on 2026-12-25 and printed the same values as the run above (664 s in a
+second clean-clone run the same day); on a 2-core
 machine the benches alone come to about 36 minutes.
 
 ## Tools
