@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: gmid layout extract whole test check blocks plots crossings clean
+.PHONY: gmid layout extract whole test check blocks plots crossings clean model model-curves
 
 # gm/ID tables of the kit's devices at the three corners
 gmid:
@@ -20,6 +20,15 @@ extract: layout
 # the main job: the whole macro at typical, mid codes, on the extracted core
 whole: extract
 	signoff sim signoff/dioptra_lc.toml whole --corner tt
+
+# the Verilog-A model, compiled for ngspice (load it with 'osdi build/model/dioptra_lc.osdi' in .spiceinit)
+model:
+	mkdir -p build/model
+	openvaf model/dioptra_lc.va -o build/model/dioptra_lc.osdi
+
+# tuning curves of all 32 codes from the model, with the parameters of the last signoff run, outside CI
+model-curves:
+	$(PYTHON) -m dioptra_lc.model_curves --runs build/signoff/dioptra_lc/spec/model --out doc/model_curves.csv
 
 # unit tests of the product code
 test:

@@ -80,6 +80,27 @@ def phase_noise(offset, f0, factor, ql, ps, fc, temp_k):
     return 10 * math.log10(2 * factor * BOLTZMANN * temp_k / ps * spread * (1 + fc / offset))
 
 
+def modulation_noise(offset, sensitivity, density):
+    """L(df) = 10 log10[K^2 S(df) / (2 df^2)] in dBc/Hz, for a noise of single-sided density S that moves
+    the frequency by K (Hz/V with S in V^2/Hz, or Hz/A with S in A^2/Hz).
+
+    The phase is 2 pi K times the noise's integral, so its single-sided density is (K / df)^2 S; in the
+    small-angle limit each sideband holds half of it.
+    """
+    _positive(offset=offset, density=density)
+    if not (math.isfinite(sensitivity) and sensitivity != 0):
+        raise EstimateError(f"the sensitivity must be finite and not zero, not {sensitivity!r}")
+    return 10 * math.log10(sensitivity ** 2 * density / (2 * offset ** 2))
+
+
+def combine(levels):
+    """Total of uncorrelated phase-noise terms in dBc/Hz."""
+    levels = list(levels)
+    if not levels or not all(math.isfinite(level) for level in levels):
+        raise EstimateError(f"the terms must be finite levels in dBc/Hz, not {levels!r}")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
 def flicker_corner(frequency, density, white):
     """The frequency below which the noise density first exceeds twice its white level, by log interpolation."""
     frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)

@@ -6,7 +6,6 @@ corrected for its phase error at the run's own time steps (measure.frequency).
 """
 
 import argparse
-import math
 import os
 import pathlib
 import sys
@@ -14,6 +13,7 @@ import sys
 import numpy as np
 
 from dioptra_lc import leeson, measure
+from dioptra_lc import phase_noise as pn
 from dioptra_lc.measure import MeasureError
 
 WINDOW = measure.WINDOW
@@ -59,12 +59,15 @@ def whole(args):
     def mean(name):
         return np.trapezoid(table[name][inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
+    out_vpk = measure.amplitude(t, table["outp"] - table["outn"], start, end)
     figures = {
         "f_ghz": freq / 1e9,
         "amp_vpk": amp,
         "div_vpk": measure.amplitude(t, table["vdivp"] - table["vdivn"], start, end),
         "outp_dc": mean("outp"),
         "outn_dc": mean("outn"),
+        "out_vpk": out_vpk,
+        "out_ratio": out_vpk / amp,
         "power_mw": abs(mean("isupply")) * vdd * 1e3,
         "div_toggles": measure.divider_toggles(t, table["ndivp"], table["ndivn"], vdd, freq),
     }
@@ -136,71 +139,18 @@ def tuning(args):
     })
 
 
-def _scaled(folder, prefix, column):
-    """{bias scale: (frequency, column)} from the files PREFIX_PERMILLE.txt of the bias sweep."""
-    found = {}
-    for path in _points(folder, prefix):
-        table = measure.read_table(path, ["frequency", column])
-        found[int(path.stem.split("_")[-1]) / 1000] = (table["frequency"], table[column])
-    return found
+def _netlist(args):
+    path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise MeasureError("no cell netlist: give --netlist or run under signoff, which sets SIGNOFF_NETLIST")
+    return pathlib.Path(path)
 
 
 def phase_noise(args):
-    folder, temp_k = _folder(args), _temp(args) + 273.15
-    wave = measure.read_table(folder / "pn_tran.txt", ["time", "vtank"])
-    f0, vpk = measure.oscillation(wave["time"], wave["vtank"], trapezoidal=True)
-
-    # tank with every load on it: loss with the pair cut, susceptance with the core biased
-    on = measure.read_table(folder / "pn_ac_on.txt", ["frequency", "gload", "bload", "bcore"])
-    off = measure.read_table(folder / "pn_ac_off.txt", ["frequency", "goff"])
-    frequency = on["frequency"]
-    if not np.array_equal(frequency, off["frequency"]):
-        raise MeasureError("the two AC runs of the tank do not share their frequencies")
-    if not frequency[0] < f0 < frequency[-1]:
-        raise MeasureError(f"the carrier at {f0 / 1e9:.4g} GHz lies outside the AC sweep")
-    conductance = float(np.interp(f0, frequency, on["gload"] + off["goff"]))
-    slope = np.gradient(on["bload"] + on["bcore"], 2 * math.pi * frequency)
-    ql = leeson.loaded_q(f0, float(np.interp(f0, frequency, slope)), conductance)
-    rp = 1 / conductance
-
-    # bias scale where the core's negative conductance equals the tank's loss
-    net = _scaled(folder, "pn_net", "gnet")
-    scales = sorted(net)
-    gnet = np.array([float(np.interp(f0, *net[scale])) for scale in scales])
-    change = np.nonzero(np.diff(np.sign(gnet)))[0]
-    if len(change) != 1:
-        raise MeasureError(f"the net conductance must change sign once over the bias sweep, not {len(change)} times")
-    low, high = scales[change[0]], scales[change[0] + 1]
-    share = -gnet[change[0]] / (gnet[change[0] + 1] - gnet[change[0]])
-    balance = low + share * (high - low)
-
-    diff = _scaled(folder, "pn_diff", "inoise")
-    tail = _scaled(folder, "pn_tail", "inoise")
-
-    def density(runs, at):
-        ends = [float(np.interp(at, runs[scale][0], runs[scale][1] ** 2)) for scale in (low, high)]
-        return ends[0] + share * (ends[1] - ends[0])
-
-    f_core, f_tail = leeson.noise_factor(density(diff, f0), conductance, temp_k, density(tail, 2 * f0))
-    factor = f_core + f_tail
-    spectrum_frequency, spectrum = diff[low if share < 0.5 else high]
-    white = float(np.interp(args.white, spectrum_frequency, spectrum ** 2))
-    fc = leeson.flicker_corner(spectrum_frequency, spectrum ** 2, white)
-    ps = leeson.signal_power(vpk, rp)
-    print("note: phase noise is a Leeson estimate from transient, AC and .noise runs, not a periodic noise analysis")
-    _show({
-        "pn_1mhz_dbc": leeson.phase_noise(1e6, f0, factor, ql, ps, fc, temp_k),
-        "f0_ghz": f0 / 1e9,
-        "vpk": vpk,
-        "ps_dbm": 10 * math.log10(ps * 1e3),
-        "rp_ohm": rp,
-        "ql": ql,
-        "noise_factor": factor,
-        "f_core": f_core,
-        "f_tail": f_tail,
-        "fc_khz": fc / 1e3,
-        "balance_scale": balance,
-    })
+    figures, view = pn.from_run(_folder(args), _netlist(args), _temp(args) + 273.15, args.white)
+    print("note: phase noise is a Leeson estimate with frequency-modulation terms from transient, AC and "
+          f".noise runs of the macro with its core as the {view}, not a periodic noise analysis")
+    _show(figures)
 
 
 def main(argv=None):
@@ -214,7 +164,8 @@ def main(argv=None):
     parser.add_argument("--again", type=float, default=145e-9, help="re-enable edge, s")
     parser.add_argument("--settle", type=float, default=0.01, help="bias settling tolerance, V")
     parser.add_argument("--window", type=float, default=WINDOW, help="settling window of the tuning bench, s")
-    parser.add_argument("--white", type=float, default=100e6, help="frequency of the white noise level, Hz")
+    parser.add_argument("--white", type=float, default=pn.WHITE, help="frequency of the white noise level, Hz")
+    parser.add_argument("--netlist", help="cell netlist of the run (default: $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
     try:
         {"whole": whole, "startup": startup, "tuning": tuning, "phase_noise": phase_noise}[args.bench](args)

@@ -35,11 +35,14 @@ def geometry(width, fingers=1):
             f"pd={2 * drains * (finger + DIFFUSION):.4g} ps={2 * sources * (finger + DIFFUSION):.4g}")
 
 
-def macro_deck(title, header, netlist, params, body):
+MACRO = "xdut vdd 0 en iref vtune b4 b3 b2 b1 b0 t3 t2 t1 t0 outp outn dioptra_lc"
+
+
+def macro_deck(title, header, netlist, params, body, instances=MACRO):
     """A deck of the whole macro on signoff's models and cell netlist, with the shared bench harness.
 
     The macro's own file includes the cells' schematics, which signoff's netlist replaces, so those
-    two includes are dropped here.
+    two includes are dropped here. A bench that takes the macro apart gives its own instances.
     """
     macro = ROOT / "circuits" / "dioptra_lc.spice"
     kept = []
@@ -59,20 +62,24 @@ def macro_deck(title, header, netlist, params, body):
         f".include {ROOT / 'benches' / 'divider_load.spice'}",
         f".param {settings}",
         f".include {ROOT / 'benches' / 'harness.spice'}",
-        "xdut vdd 0 en iref vtune b4 b3 b2 b1 b0 t3 t2 t1 t0 outp outn dioptra_lc",
+        instances,
         body,
         ".end",
     ]) + "\n"
 
 
-def write_init(folder):
-    pathlib.Path(folder, ".spiceinit").write_text("\n".join(INIT) + "\n")
+def write_init(folder, osdi=()):
+    lines = INIT + [f"osdi {pathlib.Path(path).resolve()}" for path in osdi]
+    pathlib.Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck_path, minutes=10, log=None):
-    """Run ngspice in the deck's folder and return its output; a failure raises, and log keeps the output."""
+def run(deck_path, minutes=10, log=None, osdi=()):
+    """Run ngspice in the deck's folder and return its output; a failure raises, and log keeps the output.
+
+    osdi lists compiled Verilog-A models to load before the deck is read.
+    """
     deck_path = pathlib.Path(deck_path)
-    write_init(deck_path.parent)
+    write_init(deck_path.parent, osdi)
     done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True,
                           text=True, timeout=minutes * 60)
     text = done.stdout + done.stderr

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from dioptra_lc import leeson
+from dioptra_lc import leeson, phase_noise
 from dioptra_lc.leeson import EstimateError
+from dioptra_lc.measure import MeasureError
 
 KT4 = 4 * leeson.BOLTZMANN * 300
 
@@ -79,3 +80,124 @@ def test_bad_inputs_fail():
         leeson.flicker_corner([1e3, 1e4], [1e-20, 1e-20], 1e-22)
     with pytest.raises(EstimateError, match="rising"):
         leeson.flicker_corner([1e4, 1e3], [1e-20, 1e-22], 1e-22)
+
+
+def test_tune_line_fm_known_answer():
+    # 1 kohm on the tune line at 300 K: Sv = 4 k T R = 1.6568e-17 V^2/Hz (single-sided); Kvco = 100 MHz/V
+    # L(1 MHz) = 10 log10(1e16 * 1.6568e-17 / (2 * 1e12)) = 10 log10(8.284e-14) = -130.818 dBc/Hz, worked by hand
+    density = KT4 * 1e3
+    assert density == pytest.approx(1.6568e-17, rel=1e-4)
+    assert leeson.modulation_noise(1e6, 100e6, density) == pytest.approx(-130.818, abs=0.01)
+    assert leeson.modulation_noise(1e6, -100e6, density) == pytest.approx(-130.818, abs=0.01)
+
+
+def test_varactor_gate_fm_known_answer():
+    # two gates on 10 kohm each, uncorrelated, seen as their mean: Sv = 4 k T R / 2 = 8.284e-17 V^2/Hz at
+    # 300 K; with Kvco = 110 MHz/V, 1.21e16 * 8.284e-17 / 2e12 = 5.012e-13, so -123.000 dBc/Hz, worked by hand
+    assert leeson.modulation_noise(1e6, 110e6, KT4 * 10e3 / 2) == pytest.approx(-123.000, abs=0.01)
+
+
+def test_fm_of_a_sine_matches_its_sidebands():
+    # a tone of peak Vm at fm gives beta = K Vm / fm and sidebands of (beta / 2)^2 each; in 1 Hz it
+    # carries Vm^2 / 2 = S, so K^2 S / (2 fm^2) is the same (beta / 2)^2
+    sensitivity, peak, offset = 120e6, 1e-8, 1e6
+    beta = sensitivity * peak / offset
+    level = leeson.modulation_noise(offset, sensitivity, peak ** 2 / 2)
+    assert level == pytest.approx(10 * math.log10((beta / 2) ** 2), abs=1e-9)
+
+
+def test_current_pushing_known_answer():
+    # 4 MHz/mA = 4e9 Hz/A of pushing and 10 pA/sqrt(Hz) of tail noise at 1 MHz:
+    # 1.6e19 * 1e-22 / 2e12 = 8e-16, so -150.969 dBc/Hz, worked by hand
+    assert leeson.modulation_noise(1e6, 4e9, (10e-12) ** 2) == pytest.approx(-150.969, abs=0.01)
+
+
+def test_modulation_noise_moves_the_right_way():
+    level = leeson.modulation_noise(1e6, 1e8, 1e-17)
+    assert leeson.modulation_noise(1e6, 2e8, 1e-17) - level == pytest.approx(6.0206, abs=1e-3)
+    assert leeson.modulation_noise(2e6, 1e8, 1e-17) - level == pytest.approx(-6.0206, abs=1e-3)
+    assert leeson.modulation_noise(1e6, 1e8, 2e-17) - level == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_terms_add_as_powers():
+    # -119.685 and -130.818 dBc/Hz: 1.0752e-12 + 8.284e-14 = 1.1580e-12, so -119.363 dBc/Hz, worked by hand
+    assert leeson.combine([-119.685, -130.818]) == pytest.approx(-119.363, abs=0.01)
+    assert leeson.combine([-120, -120]) == pytest.approx(-116.990, abs=0.01)
+    assert leeson.combine([-110]) == pytest.approx(-110)
+
+
+def test_bad_modulation_inputs_fail():
+    with pytest.raises(EstimateError):
+        leeson.modulation_noise(1e6, 0.0, 1e-17)
+    with pytest.raises(EstimateError):
+        leeson.modulation_noise(1e6, math.nan, 1e-17)
+    with pytest.raises(EstimateError):
+        leeson.modulation_noise(0, 1e8, 1e-17)
+    with pytest.raises(EstimateError):
+        leeson.modulation_noise(1e6, 1e8, -1e-17)
+    with pytest.raises(EstimateError):
+        leeson.combine([])
+    with pytest.raises(EstimateError):
+        leeson.combine([-120, math.inf])
+
+
+CORE_PORTS = "TANKP TANKN VTUNE B4 B3 B2 B1 B0 T3 T2 T1 T0 IREF EN NBIAS VDD VSS"
+
+# a flat core as extraction renumbers it: two mirror outputs, a leg switch, the diode behind its
+# resistor, a pair device and a dummy on the tail node, and a varactor gate resistor
+FLAT_CORE = f"""* vco_core, extracted
+.subckt vco_core {CORE_PORTS}
+X4 tail IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30
+X9 VSS xtail_gate3 tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=32
+X12 xtail_gate3 T3 IREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X15 xtail_diode IREF VSS sky130_fd_pr__res_high_po_1p41 l=8
+X16 xtail_diode IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6
+X20 pairp pairgatep tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20
+X21 tail tail tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+X30 vargatep VSS VSS sky130_fd_pr__res_high_po_0p35 l=10.7
+X31 tail VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends vco_core
+"""
+
+
+def test_noise_classes_of_a_renumbered_core():
+    parts = phase_noise.classes(FLAT_CORE)
+    assert parts["extracted"]
+    assert sorted(parts["tail"]) == ["xcore.x12", "xcore.x4", "xcore.x9"]
+    assert sorted(parts["reference"]) == ["xcore.x15", "xcore.x16"]
+    assert parts["gate"] == ["xcore.x30"]
+
+
+def test_noise_classes_of_the_schematic_core():
+    parts = phase_noise.classes((phase_noise.CIRCUITS / "vco_core.spice").read_text())
+    assert not parts["extracted"]
+    assert {f"xcore.xtail.{name}" for name in ("xfixed", "xleg0", "xleg1", "xleg2", "xleg3")} <= set(parts["tail"])
+    assert {"xcore.xtail.xdiode", "xcore.xtail.xdrop"} <= set(parts["reference"])
+    assert sorted(parts["gate"]) == ["xcore.xvaractor.xbiasn", "xcore.xvaractor.xbiasp"]
+
+
+def test_a_core_without_its_tail_fails():
+    with pytest.raises(MeasureError, match="tail mirror"):
+        phase_noise.classes(FLAT_CORE.replace("X4 tail IREF", "X4 tailx IREF").replace("X9 VSS", "X9 VDD"))
+
+
+def test_device_noise_is_summed_once_per_element(tmp_path):
+    # a MOSFET total with two generators and a resistor in two elements with thermal parts:
+    # 3^2 + 1^2 + 2^2 = 14 at the output, of which the resistor holds 5
+    names = ["frequency", "inoise_spectrum",
+             "onoise.m.xcore.x4.msky130_fd_pr__nfet_01v8", "onoise.m.xcore.x4.msky130_fd_pr__nfet_01v8.id",
+             "onoise.m.xcore.x4.msky130_fd_pr__nfet_01v8.1overf",
+             "onoise_r.xcore.x15.x0.rbody", "onoise_r.xcore.x15.x0.rbody_thermal",
+             "onoise_r.xcore.x15.x0.rhead", "onoise_r.xcore.x15.x0.rhead_thermal",
+             "onoise_rref", "onoise_rref_thermal", "onoise_spectrum"]
+    row = [1e6, 1.0, 3.0, math.sqrt(5), 2.0, 1.0, 1.0, 2.0, 2.0, 0.0, 0.0, math.sqrt(14)]
+    path = tmp_path / "noise.txt"
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in row) + "\n")
+    _, totals = phase_noise.read_noise(path)
+    assert phase_noise.density(totals, ["xcore.x15"])[0] == pytest.approx(5.0)
+    assert phase_noise.density(totals, ["xcore.x4", "xcore.x15"])[0] == pytest.approx(14.0)
+    with pytest.raises(MeasureError, match="names no contribution"):
+        phase_noise.density(totals, ["xcore.x1"])
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in row[:-1] + [5.0]) + "\n")
+    with pytest.raises(MeasureError, match="add up"):
+        phase_noise.read_noise(path)
