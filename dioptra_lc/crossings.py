@@ -14,6 +14,7 @@ import sys
 import tempfile
 
 from dioptra_lc import spice
+from dioptra_lc.trim import PIN_RATIO
 
 CROSSINGS = {
     "ss, -40 C, 1.62 V, typical passives": dict(process="ss", temp=-40, vdd=1.62, passives="nom"),
@@ -35,7 +36,8 @@ BENCHES = {
     "benches/blocks/varactor.sp": [("range_ff", 44, None), ("midpoint_v", None, None), ("slope_ratio", 0.5, None)],
     "benches/blocks/buffer.sp": [("toggles_p", 1, None), ("toggles_n", 1, None), ("sink_margin", 0, None)],
     "benches/margin.sp": [("gm_ratio", 2, None), ("fres_ghz", None, None)],
-    "benches/whole.sp": [("f_ghz", None, None), ("div_vpk", 0.2, None), ("div_toggles", 1, None)],
+    "benches/whole.sp": [("f_ghz", None, None), ("div_vpk", 0.2, None), ("div_toggles", 1, None),
+                         ("out_ratio", None, PIN_RATIO)],
 }
 POST = {"benches/whole.sp": "whole"}
 # benches of the whole macro, run on the extracted core (make extract)
@@ -43,7 +45,7 @@ MACRO = ("benches/margin.sp", "benches/whole.sp")
 EXTRACTED = spice.ROOT / "build" / "extracted" / "vco_core_folded.spice"
 # the trim, where the untrimmed macro is weakest
 TRIMMED = ("ss, 85 C, 1.62 V, high passives", "ff, 85 C, 1.98 V, high passives")
-TRIM = [("amp_vpk", 0.5, None), ("freq_error_pct", None, 0.5), ("div_toggles", 1, None)]
+TRIM = [("amp_vpk", 0.5, None), ("freq_error_pct", None, 0.5), ("div_toggles", 1, None), ("out_ratio", None, PIN_RATIO)]
 
 
 def macro(folder):
