@@ -1,5 +1,6 @@
 import os
 import pathlib
+import subprocess
 import sys
 
 from dioptra_lc import leeson, measure, phase_noise, spice, trim
@@ -118,11 +119,13 @@ def main():
 
     # the shipped part's phase noise
     try:
-        figures.update(phase_noise.run_codes(folder, header, netlist, temp, result.bank, result.tail))
-    except (RuntimeError, measure.MeasureError, leeson.EstimateError) as error:
+        estimate, source = phase_noise.run_codes(folder, header, netlist, temp, result.bank, result.tail)
+        figures.update(estimate)
+    except (RuntimeError, subprocess.TimeoutExpired, measure.MeasureError, leeson.EstimateError) as error:
         print(f"phase-noise estimate at the returned codes failed: {error}", file=sys.stderr)
         return 1
-    print("note: phase noise at the returned codes is a Leeson estimate with frequency-modulation terms")
+    print(f"note: phase noise at the returned codes is a Leeson estimate with frequency-modulation terms, "
+          f"with the core as the {source}")
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
