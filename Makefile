@@ -57,7 +57,8 @@ crossings:
 clean:
 	rm -rf build
 
-# datasheet plots from the last signoff run, and the drawn core
+# datasheet plots and characteristics from the last signoff run, and the drawn core
 plots: layout
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+	PYTHONPATH=. $(PYTHON) doc/characteristics.py $(shell date +%F) > doc/characteristics.rst
 	$(PYTHON) doc/layout_png.py build/gds/vco_core.gds doc/vco_core.png

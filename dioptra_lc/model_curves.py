@@ -44,7 +44,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/model_curves.csv")
     parser.add_argument("--scratch", default="build/model_curves")
     args = parser.parse_args(argv)
-    runs, scratch = pathlib.Path(args.runs), pathlib.Path(args.scratch)
+    runs, scratch = pathlib.Path(args.runs).resolve(), pathlib.Path(args.scratch).resolve()
     missing = [corner for corner in spice.CORNERS if not (runs / corner / "model_params.txt").exists()
                or not (runs / corner / "points.csv").exists()]
     if missing:

@@ -109,13 +109,21 @@ below was shown with a worked case on the first cut's own runs.
    * - D3
      - The trim reads the tank amplitude, which no pin gives.
      - medium
-     - Not built yet: the procedure's amplitude moves to OUTP - OUTN with the trim work that follows.
-     - signoff/pending.
+     - The procedure reads the OUTP - OUTN peak under the divider load against a target of 0.55 V
+       times the highest pin-to-tank ratio (0.80; 0.797 seen at slow_cold), so the tank holds at
+       least 0.55 V wherever the part is trimmed.
+     - trim bench at every corner and at slow_cold with 85 C: fed from the pins, judged on the tank
+       (amp_vpk), printing out_ratio; tests/test_trim.py (the pin target); doc/crossings.rst
+       holds out_ratio under 0.80 at every crossing.
    * - D4
      - The Leeson estimate's tail term counts the pair twice and misses frequency modulation.
      - medium
-     - Not built yet: the estimate is reworked with the trim work that follows.
-     - signoff/pending.
+     - The tail term comes from the tail devices' own noise at full bias, found by the nets they
+       connect; FM terms for the tune line and the varactor gate bias through Kvco, and for the tail
+       and reference noise through the pushing, with Kvco and pushing from transients of the bench.
+     - phase_noise bench printing every term at every corner; tests/test_leeson.py. With the terms
+       counted, the row phase_noise misses at slow_cold (-105.2 dBc/Hz), which signoff/pending
+       keeps.
    * - D5
      - An off bank switch, its plates held at VDD, saw 2.2 V across its gate oxide at fast_hot; a
        varactor at VTUNE = 1.8 V saw 2.03 to 2.12 V.
@@ -138,8 +146,10 @@ below was shown with a worked case on the first cut's own runs.
    * - D7
      - The last trim step can reject the right bank code.
      - medium
-     - Not built yet: comes with the trim work that follows.
-     - signoff/pending.
+     - The nearest code in frequency is chosen, T is raised until it gives the target, and the
+       neighbours are read again after every change of B or T until both are stable.
+     - tests/test_trim.py with the numbers of this case (returns B = 18, T = 8); trim bench at
+       every corner.
    * - D8
      - At ss, 85 C, 1.62 V with high passives the untrimmed macro is weak (0.395 V, gm_ratio 1.49,
        the divider stage does not toggle).

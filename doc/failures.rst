@@ -152,3 +152,41 @@ Tuning points not settled when shortened
    2.5 ns windows): the 1 pC kick overshoots the final amplitude by up to 7%, which decays over
    about 5 ns. At 8 ns with 2 ns windows the post refused code 24 at tt and in four mismatch
    samples (2.3%). The points are now 9 ns long, measured over the last two 2 ns windows.
+
+Model amplitude 12% low from its common-mode resistors
+   The first model held each tank node at the common mode through 1 kohm to a fixed voltage, which
+   also loads the tank differentially with 0.5 mS, about 12% of its loss, and the model's amplitude
+   at tt came out 12 to 13% under the transistors' while its frequency agreed within 0.18%. The
+   common-mode current now follows the mean of the two tank nodes, so the differential mode sees
+   no load, and the amplitude agrees within 2.3% at tt.
+
+Model frequency low at high bank codes at slow_cold
+   At slow_cold the model read 0.47% under the transistors at B = 31 and within 0.02% at B = 0. A
+   large-signal shrink of the bank's steps was suspected and measured (describing function at
+   B = 0 and 31): the steps come out 1.0005 times their small-signal value there, so that is not it.
+   The cause is the pair: at ss, -40 C and 1.62 V its capacitance under a large swing changes by
+   about 40 fF between 0.5 and 0.9 V of amplitude (-28 fF at 0.5 V, +11 fF at 0.9 V against small
+   signal), and the model holds it at its value for the mid-code amplitude, while the amplitude
+   falls from 0.83 V at B = 0 to 0.61 V at B = 31. The error stays within the 1% of the row; the
+   bank scaling from the describing function is kept, since it costs two short runs.
+
+Model parameter out of bounds at fast_hot
+   The fit of the core's describing function against amplitude shares the small-signal conductance
+   between the core's loss and the pair's transconductance, and at fast_hot it put the loss at
+   -0.07 mS, which the model's parameter bound refused, so ngspice ran nothing. Only the sum is
+   fixed by the data, so loss_fixed no longer has a lower bound.
+
+Trim bench crashed on the phase-noise result
+   The phase-noise estimate returns its figures with the name of the netlist it ran on, and the
+   trim bench first merged the pair into its figures as if it were a dictionary. A unit run of the
+   estimate at B = 14, T = 5 caught it before the signoff run reached that step; the bench now
+   unpacks the two.
+
+Phase noise at slow_cold misses once the frequency-modulation terms are counted
+   With the tail term taken from the tail devices at full bias and the modulation terms added
+   (design review D4), the estimate at slow_cold is -105.2 dBc/Hz against -108. The reference and
+   bias noise push the frequency by -260 MHz per mA of IREF there, because the pair's capacitance
+   rises with amplitude at ss, -40 C and 1.62 V (previous entry). A run with 10 uA into VBN moved
+   it by 101 mV and the frequency by -109 MHz/V, and .noise puts 80.6 nV/rtHz on VBN at 1 MHz: 55%
+   from xref (w = 4, l = 0.5), 32% from xreps (w = 1.2, l = 0.5), 9% from the mirror diode and 5%
+   from the pmos replica mirror. Together that is about -104 dBc/Hz through VBN alone.

@@ -4,34 +4,39 @@ import pathlib
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from dioptra_lc import measure  # noqa: E402
+from dioptra_lc import measure, phase_noise  # noqa: E402
 
 RUN = pathlib.Path("build/signoff/dioptra_lc/spec")
+CURVES = pathlib.Path("doc/model_curves.csv")
 OUT = pathlib.Path("doc")
 CORNERS = {"slow_cold": "tab:blue", "tt": "tab:green", "fast_hot": "tab:red"}
 
 
 def tuning():
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner, colour in CORNERS.items():
-        folder = RUN / "tuning" / corner
-        for millivolts, style in (("0", "-"), ("1800", "--")):
-            codes, freqs = [], []
-            for code in range(32):
-                table = measure.read_table(folder / f"tune_{code}_{millivolts}.txt", ["time", "vtank"])
-                freqs.append(measure.oscillation(table["time"], table["vtank"], window=2e-9, trapezoidal=True)[0] / 1e9)
-                codes.append(code)
-            axes.plot(codes, freqs, style, color=colour, label=f"{corner}, VTUNE {int(millivolts) / 1000:g} V")
-    axes.axhspan(2.36, 2.52, color="0.9", zorder=0)
-    axes.axhline(2.44, color="0.5", linewidth=0.8)
-    axes.set_xlabel("bank code B (T = 8)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning range, extracted core")
-    axes.legend(fontsize=7, ncol=2)
+    """Frequency against VTUNE for every bank code from the model, with the transistors' points."""
+    rows = [line.split(",") for line in CURVES.read_text().split("\n")
+            if line and not line.startswith(("#", "corner,"))]
+    figure, panels = plt.subplots(1, 3, figsize=(9, 3.6), dpi=100, sharey=True)
+    for axes, (corner, colour) in zip(panels, CORNERS.items()):
+        for bank in range(32):
+            curve = [(float(r[3]), float(r[4])) for r in rows if r[0] == corner and r[1] == "model" and int(r[2]) == bank]
+            curve.sort()
+            axes.plot([v for v, _ in curve], [f for _, f in curve], color=colour, linewidth=0.6)
+        points = [(float(r[3]), float(r[4])) for r in rows if r[0] == corner and r[1] == "transistors"]
+        axes.plot([v for v, _ in points], [f for _, f in points], "k.", markersize=4,
+                  label="extracted transistors, B = 0, 8, 16, 24, 31")
+        axes.axhspan(2.36, 2.52, color="0.9", zorder=0)
+        axes.axhline(2.44, color="0.5", linewidth=0.8)
+        axes.set_title(corner, fontsize=9)
+        axes.set_xlabel("VTUNE (V)")
+    panels[0].set_ylabel("frequency (GHz), T = 8")
+    panels[0].legend(fontsize=7, loc="lower left")
+    figure.suptitle("Tuning curves of all 32 bank codes, Verilog-A model", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "tuning.png")
 
@@ -54,8 +59,38 @@ def startup():
     figure.savefig(OUT / "startup.png")
 
 
+def noise():
+    """Phase noise against offset at typical, each term of the estimate and the total."""
+    folder = RUN / "phase_noise" / "tt"
+    offsets = np.geomspace(1.2e5, 9e6, 25)
+    terms = {}
+    for offset in offsets:
+        figures, source = phase_noise.from_run(folder, folder / "cells.spice", 27 + 273.15, offset=offset)
+        for name, value in figures.items():
+            if name.startswith("pn_") and name.endswith("_dbc"):
+                terms.setdefault(name, []).append(value)
+    labels = {"pn_1mhz_dbc": "total", "pn_leeson_1mhz_dbc": "Leeson (tank, core, tail at 2 f0)",
+              "pn_tune_fm_1mhz_dbc": "tune line through Kvco", "pn_gate_fm_1mhz_dbc": "varactor gate bias through Kvco",
+              "pn_tail_pushing_1mhz_dbc": "tail devices through pushing",
+              "pn_reference_pushing_1mhz_dbc": "reference and bias through pushing"}
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for name, label in labels.items():
+        axes.semilogx(offsets, terms[name], linewidth=2 if name == "pn_1mhz_dbc" else 1, label=label)
+    axes.plot([1e6], [-108], "kv", label="limit at 1 MHz")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title(f"Phase noise at tt, mid codes (Leeson estimate, {source})", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "phase_noise.png")
+
+
 if __name__ == "__main__":
     if not RUN.exists():
         sys.exit(f"{RUN} is missing: run signoff run signoff/dioptra_lc.toml first")
+    if not CURVES.exists():
+        sys.exit(f"{CURVES} is missing: run make model-curves first")
     tuning()
     startup()
+    noise()

@@ -16,9 +16,10 @@ with a start-up margin of 2.8.
 The core is drawn (layout/vco_core.py, gdstk), checked with the kit's KLayout deck, Magic's full
 rules and netgen, and every row of the specification is judged with the extracted core in the
 macro: Magic's capacitance extraction, with the tank spine's kit metal resistors as devices. The
-buffers, the coil model and the macro's wiring stay schematics. The Verilog-A model, the trim from
-the pins, the reworked phase-noise estimate, the circuit faults and the datasheet are not built yet
-(signoff/pending).
+buffers, the coil model and the macro's wiring stay schematics. The macro also has a Verilog-A
+model (model/dioptra_lc.va) whose parameters come from block simulations of the extracted core at
+each corner, a production trim that works from the output pins (doc/trim.rst), and a datasheet
+(doc/datasheet.rst).
 
 ## Block diagram
 
@@ -117,90 +118,132 @@ extraction, where the spine bodies are not tied.
 
 ## Results
 
-Every extracted figure below comes from one run of `signoff run signoff/dioptra_lc.toml -j 8` on
-2026-12-25, with the core extracted and the buffers and wiring on their schematics (signoff's
-table labels such rows "on the schematic" because vco_buffer has no layout). The schematic figures
-beside them come from `signoff sim signoff/dioptra_lc.toml ... --schematic --samples 0 -j 8` the
-same day, which simulates circuits/vco_core.spice. That schematic no longer holds the estimated
-wire loads that extraction now supplies, so its band sits about 11% higher and it misses the band
-rows; it is given for comparison only. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
--40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). Phase noise is a Leeson
-estimate from transient, AC and .noise runs, because ngspice has no periodic noise analysis.
+Every figure below comes from one run of `signoff run signoff/dioptra_lc.toml -j 6` on
+2026-12-25, with the core extracted and the buffers, coil model and wiring on their schematics
+(signoff's table labels such rows "on the schematic" because vco_buffer has no layout). The
+corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff,
+1.98 V, 85 C, res and cap low). Phase noise is a Leeson estimate with frequency-modulation terms,
+from transient, AC and .noise runs, because ngspice has no periodic noise analysis. The model rows
+are figures of the Verilog-A model with the parameters that the model bench fitted on the extracted
+core at that corner.
 
-| Row | Limit | tt extracted | slow_cold extracted | fast_hot extracted | Schematic tt / slow_cold / fast_hot |
-|---|---|---|---|---|---|
-| tune_low: f at B = 31, lowest (GHz) | at most 2.36 | 2.223 | 2.106 | 2.343 | 2.403 / 2.254 / 2.553 |
-| tune_high: f at B = 0, highest (GHz) | at least 2.52 | 2.677 | 2.552 | 2.774 | 3.130 / 2.948 / 3.276 |
-| code_overlap (MHz) | at least 0 | 34.4 | 31.6 | 35.2 | 53.9 / 49.8 / 56.9 |
-| code_overlap_mismatch, 5 samples at tt (MHz) | at least 0 | 34.27 to 34.47 | | | not run |
-| phase_noise at 1 MHz, mid codes (dBc/Hz) | at most -108 | -119.7 | -121.3 | -119.2 | -120.1 / -121.3 / -119.5 |
-| phase_noise_stretch, tt only (dBc/Hz) | at most -116 | -119.7 | | | -120.1 |
-| startup: t90 from the EN edge, first or re-enable (ns) | at most 200 | 45.7 | 56.6 | 36.6 | 51.5 (a) / 53.7 / 32.8 |
-| startup_margin, slow_cold only | at least 2 | | 2.81 | | 3.24 |
-| amplitude after trim (V) | at least 0.5 | 0.557 | 0.568 | 0.554 | 0.594 / 0.583 / none (b) |
-| trim_error after trim (%) | at most 0.5 | 0.22 | 0.36 | 0.18 | 0.32 / 0.05 / none (b) |
-| power at mid codes, tt only (mW) | at most 9 | 6.30 | | | 6.31 |
-| oscillates_typ: f at mid codes, tt only (GHz) | 2.36 to 2.52 | 2.415 | | | 2.691 (missed) |
-| drive: divider input peak, mid codes (V) | at least 0.2 | 0.546 | 0.531 | 0.557 | 0.632 / 0.598 / 0.634 |
-| model_agreement (%) | at most 1 | pending: no model yet | | | |
-| divider_toggles (project) | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 |
-| kvco_mid: Kvco at 0.9 V over its peak (project) | at least 0.5 | 1.00 | 0.789 | 0.984 | 1.00 / 0.789 / 0.962 |
-| pull_ratio: lesser pull from 0.9 V over half the largest step (project) | at least 1 | 2.96 | 1.10 | 2.36 | 2.85 / 1.11 / 2.09 |
-| oxide_voltage: largest VGS, VGD or VDS over a cycle (project, V) | at most 1.98 | 1.930 | 1.906 | 1.996 (missed) | 1.954 / 1.925 / 1.985 |
-| off_current: supply with EN low (project, uA) | at most 1 | 0.0025 | 0.0016 | 0.184 | 0.0011 / 0.0005 / 0.181 |
-| trim_divider_toggles (project) | at least 1 | 1 | 1 | 1 | 1 / 1 / none (b) |
-| trim_amplitude_hot_high_passives, slow_cold at 85 C (project, V) | at least 0.5 | | 0.559 | | 0.575 |
-| trim_divider_hot_high_passives, slow_cold at 85 C (project) | at least 1 | | 1 | | 1 |
-| tank_series_resistance: coil lead and longer spine (project, ohm) | at most 0.3 | 0.160 | 0.143 | 0.153 | 0.160 / 0.143 / 0.153 |
-| coil_q, tt only (project) | 7.8 to 8.2 | 8.01 (coil model) | | | 8.01 |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| tune_low: f at B = 31, lowest (GHz) | at most 2.36 | 2.223 | 2.106 | 2.343 |
+| tune_high: f at B = 0, highest (GHz) | at least 2.52 | 2.677 | 2.552 | 2.774 |
+| code_overlap (MHz) | at least 0 | 34.4 | 31.6 | 35.2 |
+| code_overlap_mismatch, 5 samples at tt (MHz) | at least 0 | 34.27 to 34.47 | | |
+| phase_noise at 1 MHz, mid codes (dBc/Hz) | at most -108 | -116.0 | -105.2 (missed) | -117.6 |
+| phase_noise_stretch, tt only (dBc/Hz) | at most -116 | -115.97 (missed, stretch) | | |
+| startup: t90 from the EN edge, first or re-enable (ns) | at most 200 | 45.7 | 56.6 | 36.6 |
+| startup_margin, slow_cold only | at least 2 | | 2.81 | |
+| amplitude after trim, on the tank (V) | at least 0.5 | 0.617 | 0.618 | 0.617 |
+| trim_error after trim (%) | at most 0.5 | 0.18 | 0.34 | 0.14 |
+| power at mid codes, tt only (mW) | at most 9 | 6.30 | | |
+| oscillates_typ: f at mid codes, tt only (GHz) | 2.36 to 2.52 | 2.415 | | |
+| drive: divider input peak, mid codes (V) | at least 0.2 | 0.546 | 0.531 | 0.557 |
+| model_agreement: model against transistors, 15 points (%) | at most 1 | 0.11 | 0.48 | 0.13 |
+| divider_toggles (project) | at least 1 | 1 | 1 | 1 |
+| kvco_mid: Kvco at 0.9 V over its peak (project) | at least 0.5 | 1.00 | 0.789 | 0.984 |
+| pull_ratio: lesser pull from 0.9 V over half the largest step (project) | at least 1 | 2.96 | 1.10 | 2.36 |
+| oxide_voltage: largest VGS, VGD or VDS over a cycle (project, V) | at most 1.98 | 1.930 | 1.906 | 1.996 (missed) |
+| off_current: supply with EN low (project, uA) | at most 1 | 0.0025 | 0.0016 | 0.184 |
+| trim_divider_toggles (project) | at least 1 | 1 | 1 | 1 |
+| trim_phase_noise: at the trimmed codes (project, dBc/Hz) | at most -108 | -113.7 | -111.0 | -114.9 |
+| trim_amplitude_hot_high_passives, slow_cold at 85 C (project, V) | at least 0.5 | | 0.597 | |
+| trim_divider_hot_high_passives, slow_cold at 85 C (project) | at least 1 | | 1 | |
+| model_tune_low: model f at B = 31, VTUNE = 1.8 V (project, GHz) | at most 2.36 | 2.222 | 2.100 | 2.340 |
+| model_tune_high: model f at B = 0, VTUNE = 0 V (project, GHz) | at least 2.52 | 2.677 | 2.563 | 2.778 |
+| model_code_overlap: all 32 codes in the model (project, MHz) | at least 0 | 33.7 | 31.9 | 34.9 |
+| tank_series_resistance: coil lead and longer spine (project, ohm) | at most 0.3 | 0.160 | 0.143 | 0.153 |
+| coil_q, tt only (project) | 7.8 to 8.2 | 8.01 (coil model) | | |
 
-(a) The schematic run's startup post refused a time stamp that ngspice wrote several times at the
-falling enable edge; the post was fixed (doc/failures.rst) and run again on that run's waveform.
-(b) The schematic band lies above 2.44 GHz even at B = 31 at fast_hot, so the trim returns an
-error there; the extracted core is the design.
-
-One row is missed on the extracted core: oxide_voltage at fast_hot, 1.996 V against 1.98 V, on the
-EN line. Every logic input held at VDD through the bench's 1 kohm drivers (EN, B4, T0 to T3) carries
-8 to 16 mV of f0 and 2f0 ripple coupled from tank-borne nets under the spine. signoff/pending holds
-it with its two attempts.
+Two rows are missed. phase_noise misses at slow_cold, -105.2 dBc/Hz against -108, once the
+estimate counts the frequency-modulation terms (design review D4). The bias noise of the pair's
+gates and the tail pushes the frequency there by -260 MHz per mA of IREF, because at ss, -40 C
+and 1.62 V the pair's capacitance rises steeply with amplitude; at 1 MHz, 87% of the 80.6 nV/rtHz
+on VBN comes from the flicker noise of two small replica devices (doc/failures.rst). oxide_voltage
+misses at fast_hot, 1.996 V against 1.98 V, on the EN line: every logic input held at VDD through
+the bench's 1 kohm drivers carries 8 to 16 mV of f0 and 2f0 ripple coupled from tank-borne nets
+under the spine. signoff/pending holds both with their attempts.
 
 Frequencies are corrected for the phase error of ngspice's trapezoidal rule at the run's own time
 steps (0.18% at the 10 ps steps used; measure.frequency). At slow_cold the pair-gate bias and VBN
 still relax for about 30 ns after the kick that starts each tuning point, so the 9 ns tuning points
 read up to about 1% below the settled frequency there; that lowers f_high at slow_cold, on the safe
-side of its limit, and moves adjacent codes alike. The trim's figures come from an 80 ns run at the
-codes that the procedure returns (at slow_cold 2.44876 GHz against 2.44840 GHz in its 20 ns
-measurement).
+side of its limit, and moves adjacent codes alike.
 
-The trim bench ran the production procedure on ngspice measurements of the macro with the
-extracted core:
+### Trim
 
-| Corner | B | T | Error | Tank amplitude | Measurements |
-|---|---|---|---|---|---|
-| tt | 14 | 4 | -0.22% | 0.557 V | 12 |
-| slow_cold | 7 | 3 | +0.36% | 0.568 V | 12 |
-| fast_hot | 23 | 4 | -0.18% | 0.554 V | 12 |
-| slow_cold at 85 C | 5 | 9 | -0.29% | 0.559 V | 11 |
+The trim bench runs the production procedure (dioptra_lc/trim.py, doc/trim.rst) on ngspice
+measurements of the macro with the extracted core. The procedure reads the OUTP - OUTN peak under
+the divider load against 0.44 V (0.55 V times the highest pin-to-tank ratio, 0.80), and the bench
+judges the tank. The figures come from an 80 ns run at the returned codes, and the phase noise at
+those codes from the phase_noise sequence run there:
 
-The Leeson terms at mid codes, from the phase_noise bench on the extracted core:
+| Corner | B | T | Error | Tank | Pins | Pin/tank | Phase noise | Measurements |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14 | 5 | -0.18% | 0.617 V | 0.477 V | 0.773 | -113.7 dBc/Hz | 10 |
+| slow_cold | 7 | 4 | +0.34% | 0.618 V | 0.489 V | 0.793 | -111.0 dBc/Hz | 15 |
+| fast_hot | 23 | 5 | -0.14% | 0.617 V | 0.459 V | 0.744 | -114.9 dBc/Hz | 11 |
+| slow_cold at 85 C | 5 | 10 | -0.30% | 0.597 V | 0.468 V | 0.784 | -104.6 dBc/Hz | 13 |
+
+The row trim_phase_noise is judged at the three corners. At the crossing of slow transistors, low
+supply and high passives at 85 C the trim needs T = 10, and the estimate there is -104.6 dBc/Hz,
+for the same cause as the miss at mid codes at slow_cold. The pin-to-tank ratio is 0.727 to 0.797 over the corners and crossings at mid codes (whole bench;
+doc/crossings.rst).
+
+### Phase noise
+
+The terms at mid codes, from the phase_noise bench on the extracted core (dBc/Hz at 1 MHz, each an
+estimate):
 
 | Term | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| carrier f0 (GHz) | 2.415 | 2.312 | 2.517 |
-| differential peak Vpk (V) | 0.770 | 0.702 | 0.843 |
-| Ps (dBm) | 1.18 | 0.29 | 1.49 |
-| Rp (ohm) | 226 | 231 | 252 |
+| total | -116.0 | -105.2 | -117.6 |
+| Leeson: tank, core and tail near 2 f0 | -119.3 | -120.4 | -118.9 |
+| tune line (loop filter) through Kvco | -130.0 | -133.1 | -131.7 |
+| varactor gate bias through Kvco | -122.4 | -125.2 | -124.5 |
+| tail devices through pushing | -136.2 | -117.6 | -155.4 |
+| reference and bias through pushing | -121.7 | -105.7 | -140.9 |
+| carrier f0 (GHz) and Vpk (V) | 2.415, 0.770 | 2.312, 0.702 | 2.517, 0.843 |
 | loaded Q | 7.33 | 7.79 | 7.87 |
-| F, core and tank | 2.64 | 2.50 | 2.75 |
-| F, tail near 2f0 | 3.52 | 3.06 | 3.91 |
-| flicker corner fc (kHz) | 20.1 | 11.4 | 9.5 |
+| F, core and tank / tail near 2 f0 | 2.64 / 4.01 | 2.50 / 4.30 | 2.75 / 4.43 |
+| Kvco at 0.9 V (MHz/V) | 110.7 | 87.9 | 83.9 |
+| pushing by IREF (MHz/mA) | +44.9 | -260.5 | -5.2 |
 
-The tail term still comes from the tail node's total noise, which holds the pair's noise too, and
-the estimate has no frequency-modulation terms; both are open (signoff/pending, leeson_terms).
+The tail term comes from the tail devices' own noise at full bias, found in the netlist by the nets
+they connect. Kvco and pushing come from transients of the same bench (VTUNE 0.9 V plus and minus
+50 mV, IREF plus and minus 10 uA).
 
-The datasheet plots come from the same run (`make plots` writes them with doc/plots.py):
-doc/tuning.png (frequency against bank code at both tune ends) and doc/startup.png (start-up
-envelope from the enable edge, with the re-enable).
+### Model
+
+model/dioptra_lc.va is a Verilog-A view of the macro with the same pins: the coil as series L and
+R with shunt C and G, the tank capacitance and loss against B and VTUNE, and a saturating negative
+conductance i = -Isat tanh(gm v / Isat) scaled by the tail code and IREF. The model bench
+(dioptra_lc/model_bench.py) fits its parameters at each corner from block simulations of the
+extracted core (the coil's admittance, the AC admittance of the rest of the macro against B, VTUNE
+and T, and its describing function against amplitude and VTUNE), runs it for all 32 codes at
+VTUNE 0, 0.9 and 1.8 V, and compares it with 30 ns transients of the extracted macro at B = 0, 8,
+16, 24 and 31 and VTUNE 0, 0.9 and 1.8 V: within 0.11%, 0.48% and 0.13% in frequency and 2.2%,
+2.3% and 5.4% in amplitude at tt, slow_cold and fast_hot. `make model` compiles it with OpenVAF,
+and `make model-curves` writes doc/model_curves.csv (all 32 codes at ten VTUNE points, three
+corners) from the last signoff run's parameters.
+
+### Faults
+
+signoff/dioptra_lc.toml plants two circuit faults, each a patch under tests/faults/ applied to a
+copy. tail_leg_wrong_code_line.patch wires the 16-unit tail leg's trim channel to T2 in the
+schematic and the drawing alike, so LVS still matches: startup_margin at slow_cold falls to 1.73.
+varactor_half_width.patch sizes and draws both varactors at half their width: the model bench fits
+the smaller tuning capacitance and the model's lowest frequency misses model_tune_low at fast_hot
+(2.371 GHz). A fault in the drawing alone is caught by LVS before extraction, which is why both
+change the schematic too; signoff/vco_core.toml keeps the layout fault (a bank cell on the wrong
+bit line), which LVS catches. The run above caught both circuit faults (308 s).
+
+The datasheet (doc/datasheet.rst) and its plots come from the same run: `make model-curves`, then
+`make plots`, which writes doc/tuning.png (the model's tuning curves with the transistor points),
+doc/startup.png, doc/phase_noise.png, doc/characteristics.rst and doc/vco_core.png.
 
 ## Crossings
 
@@ -230,44 +273,48 @@ every configuration in signoff/, then the list of open items):
 
 `make check` is what `.ci/run` calls after it installs the Python packages in requirements.txt.
 Other targets: `make test` (pytest alone), `make layout`, `make extract`, `make gmid` (the gm/ID
-tables), `make blocks` (each block's own bench at tt), `make crossings`, `make plots`.
+tables), `make blocks` (each block's own bench at tt), `make crossings`, `make model` (the
+Verilog-A model for ngspice), `make model-curves` and `make plots` (the datasheet's curves and
+table, after a signoff run). A tester runs the trim with `python3 -m dioptra_lc.trim`, which asks
+for each measurement in turn (doc/trim.rst).
 
 ## CPU time
 
 Each ngspice run takes one thread. The time of one run of each bench, from the first to the last
-file of its run folder in the signoff run of 2026-12-25, with the core extracted and 8 runs at
+file of its run folder in the signoff run of 2026-12-25, with the core extracted and 6 runs at
 once on 8 cores:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| tuning (69 transients of 9 ns) | 3 corners and 5 mismatch samples | 317 to 343 s |
-| trim (11 or 12 transients of 20 ns, one of 80 ns) | 4 (3 corners, slow_cold at 85 C) | 168 to 206 s |
-| startup (200 ns of bias alone, 275 ns with the tank) | 3 | 180 to 194 s |
-| oxide (two transients of 20 ns at 4 ps) | 3 | 47 to 54 s |
-| phase_noise | 3 | 21 to 31 s |
-| whole | 3 | 19 to 20 s |
+| tuning (69 transients of 9 ns) | 3 corners and 5 mismatch samples | 316 to 350 s |
+| model (block simulations, 96 model runs, 15 transients of 30 ns) | 3 | 292 to 305 s |
+| trim (10 to 15 transients of 20 ns, one of 80 ns, phase noise at the codes) | 4 (3 corners, slow_cold at 85 C) | 241 to 312 s |
+| startup (200 ns of bias alone, 275 ns with the tank) | 3 | 179 to 195 s |
+| phase_noise | 3 | 79 to 85 s |
+| oxide (two transients of 20 ns at 4 ps) | 3 | 50 to 51 s |
+| whole | 3 | 16 to 25 s |
 | margin, off, coil | 3, 3, 1 | under 4 s |
 
-That is 71 core-minutes in all for the benches; the configuration took 623 s of wall time on 8
-cores. The core's own configuration (DRC, LVS, extraction, core_range, the layout fault) takes
-about one minute. `.ci/run` on a clean clone, tests, layout and extraction included, took 628 s of
-wall time on 8 cores on 2026-12-25 and printed the same values as the run above (664 s in a
-second clean-clone run the same day); on a 2-core
-machine the benches alone come to about 36 minutes.
+That is 94 core-minutes for the benches. The two circuit faults add about 16 core-minutes (308 s
+of wall time), almost all of it the model bench at three corners on the varactor fault. The
+configuration took 1389 s of wall time with 6 runs at once, 109 core-minutes of user time in all.
+The core's own configuration (DRC, LVS, extraction, core_range, the layout fault) takes about one
+minute. @CI@
 
 ## Tools
 
-The project needs ngspice 45, Magic, netgen and KLayout with the SKY130 kit under PDK_ROOT, Python
-3 with NumPy, gdstk, pytest and matplotlib (for `make plots`), and `signoff`, the sign-off command
-installed on the machine, which checks the layout, extracts it, runs every bench at every corner
-and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. The last line of
-`signoff run signoff/dioptra_lc.toml` is SIGNOFF OPEN today: what fails (model_agreement, which has
-no model yet, and oxide_voltage, missed at fast_hot) is all on the pending list, so the macro is
-not signed off. signoff/vco_core.toml ends in SIGNOFF PASS.
+The project needs ngspice 45, OpenVAF, Magic, netgen and KLayout with the SKY130 kit under
+PDK_ROOT, Python 3 with NumPy, gdstk, pytest and matplotlib (for `make plots`), and `signoff`, the
+sign-off command installed on the machine, which checks the layout, extracts it, runs every bench
+at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off.
+@VERDICT@
 
 ## Open items
 
-signoff/pending lists what is not met or not built, and `make check` prints it: the Verilog-A
-model with its row model_agreement and its fault, the circuit fault caught by a transistor row,
-the datasheet, the trim from the pins (design review D3), the trim's last step (D7), the Leeson
-terms (D4), and the oxide_voltage row at fast_hot with its attempts.
+signoff/pending lists what is not met, and `make check` prints it:
+
+- phase_noise at slow_cold, -105.2 dBc/Hz against -108 (Leeson estimate with FM terms, extracted
+  core), with its analysis and attempts;
+- oxide_voltage at fast_hot, 1.996 V against 1.98 V, with its two attempts.
+
+The stretch goal of -116 dBc/Hz at tt is missed by 0.03 dB; a stretch row gates nothing.
