@@ -10,9 +10,10 @@ xwiring tankp tankn coilp coiln nbias 0 dioptra_lc_wiring
 * unit differential test current into the tank
 iinject tankn tankp dc 0 ac 1
 
-* probes of the tail node and of the reference pin
+* probes of the tail node, the reference pin and the pair's gate bias
 iprobe 0 xcore.tail dc 0 ac 0
 iprobe_reference 0 iref dc 0 ac 0
+iprobe_bias 0 xcore.vbn dc 0 ac 0
 
 * mean gate-to-channel voltage of the two varactors
 * It moves the frequency exactly as VTUNE does with the opposite sign, so its noise times Kvco is FM.
@@ -30,13 +31,13 @@ let reference = @iref[dc]
 let tuning = @vtune[dc]
 
 * carrier: amplitude and frequency in steady state
-save v(tankp) v(tankn)
+save v(tankp) v(tankn) v(xcore.vbn)
 tran 2p 30n 0 10p
 let vtank = v(tankp) - v(tankn)
 wrdata pn_tran.txt vtank
 destroy all
 
-* pushing by the reference current and tuning gain
+* pushing by the reference current, by the pair's gate bias VBN, and tuning gain
 * These runs step at up to 20 ps: their slopes match those at 10 ps within 0.5%, in half the time.
 * At slow_cold the bias still settles, and the pushing read at 30 ns is a third above that read at
 * 100 ns, so the reference steps run for 60 ns, which reads about 10% above.
@@ -58,6 +59,16 @@ foreach millivolts -50 50
   destroy all
 end
 alter vtune dc = $&tuning
+foreach microamps -5 5
+  let current = $microamps * 1e-6
+  alter iprobe_bias dc = $&current
+  tran 2p 60n 0 20p
+  let vtank = v(tankp) - v(tankn)
+  let vbn = v(xcore.vbn)
+  wrdata pn_bias_{$microamps}.txt vtank vbn
+  destroy all
+end
+alter iprobe_bias dc = 0
 save all
 
 * loaded tank with the core on, then its passive loss with the pair cut
@@ -101,6 +112,12 @@ noise v(gate_mean) iinject dec 10 100k 10meg 1
 setplot noise1
 wrdata pn_gate_low.txt all
 destroy all
+alter @iprobe_bias[acmag] = 1
+noise v(xcore.vbn) iprobe_bias dec 10 100k 10meg 1
+setplot noise1
+wrdata pn_bias_low.txt all
+destroy all
+alter @iprobe_bias[acmag] = 0
 
 * the core's bias scaled through the reference, to find where its conductance cancels the tank's
 foreach permille 1000 700 500 350 250 180

@@ -48,11 +48,23 @@ xctail TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * A half unit sets the replica current, which the pmos mirror feeds into an lvt diode at the pair's
 * current density for T = 8. The triode device under it, driven from VBN, holds its source near
 * the tail voltage that the mirror needs, so VBN lands at that voltage plus the pair's own VGS.
-xref REPP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Flicker noise of xref and xreps reaches VBN and moves the frequency, so both are stacks of L 0.5
+* fingers with 13 to 16 times the gate area of a single device.
+* xref: 4 in series, 4 in parallel, still a half unit; unit fingers keep the replica current on the
+* mirror's over the corners, which one longer device of the same area does not
+xref1 REPP IREF REF1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xref2 REF1 IREF REF2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xref3 REF2 IREF REF3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xref4 REF3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xrepd REPP REPP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrepo VBN REPP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrepl VBN VBN REPS VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xreps REPS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* xreps: 4 in series, 2 in parallel; 2 um fingers set REPS for the current of the stacked xref,
+* which is 9 to 17% below that of a single finger
+xreps1 REPS VBN REPS1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xreps2 REPS1 VBN REPS2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xreps3 REPS2 VBN REPS3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xreps4 REPS3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xcvbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * enable boost

@@ -26,6 +26,7 @@ CORE = "xcore"
 TAIL_NET = f"{CORE}.tail"
 REFERENCE_NET = "iref"
 VARACTOR_GATES = {f"{CORE}.vargatep", f"{CORE}.vargaten"}
+BIAS_NET = f"{CORE}.vbn"
 SUPPLIES = {"0", "vdd"}
 
 # harness resistors: the reference source's output resistance and the loop filter's
@@ -145,10 +146,27 @@ def classes(text):
     reference = [path for path, _, _, ends in devices if ends & reference_nets and path not in tail]
 
     gate = [path for path, kind, _, ends in devices if kind.startswith(KIT + "res_") and ends & VARACTOR_GATES]
-    for name, paths in (("tail", tail), ("reference", reference), ("varactor gate", gate)):
+
+    # the pair's gate bias: what conducts to VBN, and what drives those devices' gates, short of the
+    # reference and the tail, whose noise the reference pushing already counts
+    counted = set(tail) | set(reference) | set(gate)
+    bias_nets, bias = {BIAS_NET}, []
+    growing = True
+    while growing:
+        growing = False
+        for path, kind, nets, ends in devices:
+            if path in counted or path in bias or not ends & bias_nets:
+                continue
+            bias.append(path)
+            reached = ends | ({nets[1]} if netlist.MOSFET.match(kind) else set())
+            added = reached - bias_nets - SUPPLIES - reference_nets - lines
+            bias_nets |= added
+            growing = True
+
+    for name, paths in (("tail", tail), ("reference", reference), ("varactor gate", gate), ("bias", bias)):
         if not paths:
             raise MeasureError(f"no {name} device found in the core")
-    return {"tail": tail, "reference": reference, "gate": gate, "extracted": extracted}
+    return {"tail": tail, "reference": reference, "gate": gate, "bias": bias, "extracted": extracted}
 
 
 # noise tables
@@ -214,6 +232,23 @@ def _slope(folder, prefix, unit):
         raise MeasureError(f"{prefix} needs one run on each side of its bias, not steps {steps}")
     low, high = (_carrier(runs[step])[0] for step in steps)
     return (high - low) / ((steps[1] - steps[0]) * unit)
+
+
+def _bias_slope(folder):
+    """Frequency change per volt of VBN between the runs pn_bias_-N.txt and pn_bias_N.txt."""
+    points = []
+    for sign in (-1, 1):
+        found = sorted(folder.glob(f"pn_bias_{'-' if sign < 0 else ''}[0-9]*.txt"))
+        if len(found) != 1:
+            raise MeasureError(f"the VBN pushing needs one run on each side of its bias in {folder}")
+        wave = measure.read_table(found[0], ["time", "vtank", "vbn"])
+        freq, _ = _carrier(found[0])
+        late = wave["time"] >= wave["time"][-1] - measure.WINDOW
+        points.append((float(np.mean(wave["vbn"][late])), freq))
+    (low_v, low_f), (high_v, high_f) = points
+    if abs(high_v - low_v) < 1e-3:
+        raise MeasureError("the current steps into VBN moved it by less than 1 mV")
+    return (high_f - low_f) / (high_v - low_v)
 
 
 def _scaled(folder, prefix, column):
@@ -292,8 +327,13 @@ def from_run(folder, cells, temp_k, white=WHITE, offset=OFFSET):
     gate_noise = _at(table["frequency"], density(totals, parts["gate"]), offset)
     tune_noise = _at(table["frequency"], density(totals, [TUNE_RESISTOR]), offset)
 
+    # the pair's gate bias, pushing through VBN
+    table, totals = read_noise(folder / "pn_bias_low.txt")
+    bias_noise = _at(table["frequency"], density(totals, parts["bias"]), offset)
+
     kvco = _slope(folder, "pn_tune", 1e-3)
     pushing = _slope(folder, "pn_push", 1e-6)
+    bias_pushing = _bias_slope(folder)
 
     terms = {
         "pn_leeson_1mhz_dbc": leeson.phase_noise(offset, f0, factor, ql, ps, fc, temp_k),
@@ -301,6 +341,7 @@ def from_run(folder, cells, temp_k, white=WHITE, offset=OFFSET):
         "pn_gate_fm_1mhz_dbc": leeson.modulation_noise(offset, kvco, gate_noise),
         "pn_tail_pushing_1mhz_dbc": leeson.modulation_noise(offset, pushing, tail_noise / mirror_gain ** 2),
         "pn_reference_pushing_1mhz_dbc": leeson.modulation_noise(offset, pushing, reference_noise),
+        "pn_bias_pushing_1mhz_dbc": leeson.modulation_noise(offset, bias_pushing, bias_noise),
     }
     figures = {"pn_1mhz_dbc": leeson.combine(terms.values()), **terms}
     figures |= {
@@ -316,6 +357,8 @@ def from_run(folder, cells, temp_k, white=WHITE, offset=OFFSET):
         "balance_scale": balance,
         "kvco_mhz_v": abs(kvco) / 1e6,
         "pushing_mhz_ma": pushing / 1e9,
+        "bias_pushing_mhz_v": bias_pushing / 1e6,
+        "bias_noise_nv": math.sqrt(bias_noise) * 1e9,
         "mirror_gain": mirror_gain,
         "tune_noise_nv": math.sqrt(tune_noise) * 1e9,
         "gate_noise_nv": math.sqrt(gate_noise) * 1e9,
@@ -325,5 +368,6 @@ def from_run(folder, cells, temp_k, white=WHITE, offset=OFFSET):
         "tail_devices": len(parts["tail"]),
         "reference_devices": len(parts["reference"]),
         "gate_devices": len(parts["gate"]),
+        "bias_devices": len(parts["bias"]),
     }
     return figures, ("extracted layout" if parts["extracted"] else "schematic")

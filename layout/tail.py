@@ -27,7 +27,6 @@ PATTERN = (
 UNITS = {"D": ("DIODE", "IREF"), "F": ("TAIL", "IREF"), "B": ("BOOST", "IREF"), "L0": ("TAIL", "GATE0"),
          "L1": ("TAIL", "GATE1"), "L2": ("TAIL", "GATE2"), "L3": ("TAIL", "GATE3"), "X": ("VSS", "VSS")}
 LEVELS = {"IREF": 0, "GATE3": 1, "GATE2": 2, "GATE1": 3, "GATE0": 4}
-XREF_ROW = 1
 RAIL_BELOW = (1.75, 0.75)        # a row's rail, below its diffusion
 BANDS = {"DIODE": (0.25, 0.95), "BOOST": (1.25, 1.95), "TAIL": (2.25, 3.75)}
 
@@ -53,13 +52,24 @@ NWELL_LEFT = (-83.6, -44.0)
 # right side
 RIGHT_TRACKS = {"BOOST": 0, "REPP": 1, "ENSLOW": 5, "IREF": 7}
 RIGHT_COLUMNS = {"IREF_ARRAY": 24.4, "REPP_REPLICA": 26.2, "VBN": 37.4, "BOOST": 43.3, "REPP": 45.4,
-                 "BOOSTON": 47.9, "ENSLOW": 48.7, "EN": 50.9, "ENB": 53.0, "IREF": 55.3, "REPP_OFF": 55.9}
+                 "BOOSTON": 47.9, "ENSLOW": 48.7, "EN": 50.9, "ENB": 53.0, "IREF": 55.3, "REPP_OFF": 55.9,
+                 "IREF_STACK": 58.3}
 REPLICA_X = 27.0
 NWELL_RIGHT = (26.3, 58.0)
 XDLY = (40.0, 28.5, 5)           # body start, lowest segment, segments
 EN_Y = 35.8
 CDLY = 18.0
 CDLY_X = 64.5
+CNB_X = 71.3
+
+# replica stacks: xreps between the small devices and xdrop, xref in the row beside the buffer bias
+XREPS_Y = 8.8
+XREPS_STRIPS = ("REPS", "REPS1", "REPS2", "REPS3", "VSS", "REPS3", "REPS2", "REPS1", "REPS")
+XREPS_BANDS = {"REPS": 0.135, "REPS1": 0.595, "REPS2": 1.055, "REPS3": 1.515}
+XREPS_STUB = (8.1, 8.6)
+XREF_X = 57.7
+XREF_STRIPS = ("VSS", "REF3", "REF2", "REF1", "REPP", "REF1", "REF2", "REF3") * 2 + ("VSS",)
+XREF_BANDS = {"REF3": 0.3, "REF2": 1.15, "REF1": 2.0, "REPP": 2.85}
 
 # tail filter over the array, the tail bus above it, and VBN along the top edge
 CTAIL = 32.0
@@ -158,23 +168,16 @@ def pmos(cell, kind, x, w, l, strips, gate, level):
 def mirror(cell):
     """The mirror array with its bands, columns and row rails; returns the nets' ends on the right."""
     rows = []
-    for r, (line, y) in enumerate(zip(PATTERN, ROWS_Y)):
-        strips, gates, lone = ["VSS"] * 3, [("VSS", -1, 0)] * 2, ()
+    for line, y in zip(PATTERN, ROWS_Y):
+        strips, gates = ["VSS"] * 3, [("VSS", -1, 0)] * 2
         for unit in line.split():
             drain, gate = UNITS[unit]
             strips += [drain, "VSS"]
             gates += [(gate, -1, 0) if gate == "VSS" else (gate, +1, LEVELS[gate])] * 2
-        if r == XREF_ROW:
-            # xref is a single finger, so it ends the row: its drain strip is shared only with a
-            # dummy pair tied to REPP
-            lone = (len(gates),)
-            strips += ["REPP"] * 3
-            gates += [("IREF", +1, 0)] + [("REPP", -1, 0)] * 2
-        else:
-            strips += ["VSS"] * 2
-            gates += [("VSS", -1, 0)] * 2
+        strips += ["VSS"] * 2
+        gates += [("VSS", -1, 0)] * 2
         x0 = -(len(line.split()) + 2) * PITCH - d.SD / 2
-        rows.append(d.mosfet(cell, "nfet_01v8", x0, y, UNIT_W, UNIT_L, strips, gates, lone=lone))
+        rows.append(d.mosfet(cell, "nfet_01v8", x0, y, UNIT_W, UNIT_L, strips, gates))
 
     columns = {"TAIL": [(-TAIL_COLUMN[1], -TAIL_COLUMN[0]), TAIL_COLUMN], "DIODE": [DIODE_COLUMN],
                "BOOST": [BOOST_COLUMN]}
@@ -202,9 +205,6 @@ def mirror(cell):
             d.cut_array(cell, "via1", (cx - 0.1, bar[1] - 0.05, cx + 0.1, bar[3] + 0.05), 0.15, 0.17)
         if r == 0:
             ends["IREF"] = row["bars"][("IREF", 1, 0)]
-        if r == XREF_ROW:
-            repp = [box for net, box in row["strips"] if net == "REPP"]
-            ends["REPP"] = d.rect(cell, "m1", repp[0][0], repp[0][1], repp[-1][2], repp[0][1] + 0.37)
 
     for net, cx in GATE_COLUMNS.items():
         ys = [mid(bar) for row in rows for (name, _, _), bar in row["bars"].items() if name == net]
@@ -289,17 +289,28 @@ def right(cell, ends, ports):
     def gate_line(level, x0, x1):
         return d.rect(cell, "m1", x0, ABOVE[level] - 0.115, x1, ABOVE[level] + 0.115)
 
-    # replica nmos, VBN clamp and VBN capacitor
-    xreps = nmos(cell, "nfet_01v8", 25.0, 1.2, 0.5, ["VSS", "REPS"], "VBN", 0)
+    # replica lvt diode, VBN clamp and VBN capacitor
     xrepl = nmos(cell, "nfet_01v8_lvt", 27.2, 3.2, 0.15, ["REPS", "VBN"], "VBN", 0)
     xoffv = nmos(cell, "nfet_01v8", 29.2, 1.0, 0.15, ["VBN", "VSS"], "ENB", 1)
     xcvbn = d.mosfet(cell, "nfet_01v8", 31.2, NMOS_TOP - 5.0, 5.0, 5.0, ["VSS"] * 3, [("VBN", +1, 0)] * 2)
     to_rail(cell, xcvbn, "VSS", VSS_RAIL[1] - 0.1)
-    d.rect(cell, "m1", strip_of(xreps, "REPS")[0], NMOS_TOP - 0.76, strip_of(xrepl, "REPS")[2], NMOS_TOP - 0.44)
     d.rect(cell, "m1", strip_of(xrepl, "VBN")[0], NMOS_TOP - 0.66, strip_of(xoffv, "VBN")[2], NMOS_TOP - 0.34)
     strip_up(xrepl, "VBN")
-    gate_line(0, xreps["bars"][("VBN", 1, 0)][0], xs["VBN"] + 0.16)
+    gate_line(0, xrepl["bars"][("VBN", 1, 0)][0], xs["VBN"] + 0.16)
     via1(cell, xs["VBN"], ABOVE[0])
+
+    # xreps: two stacks of four over xrepl, inner nodes strapped on met2
+    # Only the middle strip is VSS, so a met1 stub from the array's VSS column runs under the others
+    # to reach it. REPS drops on met2 from its band to the source of xrepl.
+    xreps = d.mosfet(cell, "nfet_01v8", 27.2, XREPS_Y, 2.0, 0.5, list(XREPS_STRIPS), [("VBN", +1, 0)] * 8)
+    for net, y in XREPS_BANDS.items():
+        band(cell, xreps["strips"], net, XREPS_Y + y, XREPS_Y + y + 0.32)
+    d.rect(cell, "m1", VSS_COLUMNS[1][0], XREPS_STUB[0], strip_of(xreps, "VSS")[2], XREPS_STUB[1])
+    to_rail(cell, xreps, "VSS", sum(XREPS_STUB) / 2)
+    x = centre(strip_of(xrepl, "REPS"))
+    via1(cell, x, NMOS_TOP - 0.6)
+    vertical(cell, x, NMOS_TOP - 0.6, XREPS_Y + XREPS_BANDS["REPS"] + 0.16)
+    bar_to(cell, xreps["bars"][("VBN", 1, 0)], xs["VBN"])
 
     # boost switch, its inverter and the re-arm device
     xbsw = nmos(cell, "nfet_01v8", 44.0, 4.0, 0.15, ["BOOST", "REPP"], "BOOSTON", 0)
@@ -323,7 +334,7 @@ def right(cell, ends, ports):
     via1(cell, xs["ENB"], ABOVE[1])
 
     # buffer bias: NBIAS along the level-0 height past xcnb to its port
-    xcnb = d.mosfet(cell, "nfet_01v8", 66.0, NMOS_TOP - 5.0, 5.0, 5.0, ["VSS"] * 3, [("NBIAS", +1, 0)] * 2)
+    xcnb = d.mosfet(cell, "nfet_01v8", CNB_X, NMOS_TOP - 5.0, 5.0, 5.0, ["VSS"] * 3, [("NBIAS", +1, 0)] * 2)
     to_rail(cell, xcnb, "VSS", VSS_RAIL[1] - 0.1)
     strip_up(xoffn, "NBIAS")
     nbias = gate_line(0, strip_of(xoffn, "NBIAS")[0], EDGE - 0.5)
@@ -332,6 +343,21 @@ def right(cell, ends, ports):
     xrnb = d.res_high_po(cell, 59.3, 12.0, 0.35, 10.0, horizontal=True)
     d.rect(cell, "m1", xrnb["b"][2] - 0.4, nbias[1], xrnb["b"][2], xrnb["b"][3])
     jog(cell, xrnb["a"], xs["IREF"], mid(xrnb["a"]))
+
+    # xref: four stacks of four unit fingers, inner nodes strapped on met2
+    # The heads sit on level 1 because NBIAS takes level 0 here. IREF comes down from the end of
+    # xrnb and REPP goes up to its track.
+    bottom = NMOS_TOP - UNIT_W
+    xref = d.mosfet(cell, "nfet_01v8", XREF_X, bottom, UNIT_W, UNIT_L, list(XREF_STRIPS), [("IREF", +1, 1)] * 16)
+    to_rail(cell, xref, "VSS", VSS_RAIL[1] - 0.1)
+    for net, y in XREF_BANDS.items():
+        band(cell, xref["strips"], net, bottom + y, bottom + y + 0.5)
+    bar = xref["bars"][("IREF", 1, 1)]
+    bar_to(cell, bar, xs["IREF_STACK"])
+    vertical(cell, xs["IREF_STACK"], mid(bar), mid(xrnb["a"]))
+    via1(cell, xs["IREF_STACK"], mid(xrnb["a"]))
+    repp = centre(strip_of(xref, "REPP"))
+    vertical(cell, repp, bottom + XREF_BANDS["REPP"] + 0.25, tracks["REPP"])
 
     # replica pmos: xrepd (REPP) and xrepo (VBN) as ABBA between dummy pairs
     strips = ["VDD"] * 3 + ["REPP", "VDD", "VBN", "VDD", "VBN", "VDD", "REPP", "VDD"] + ["VDD"] * 2
@@ -365,15 +391,13 @@ def right(cell, ends, ports):
     for net, (y0, y1) in spans.items():
         vertical(cell, xs[net], y0, y1)
 
-    # BOOST leaves its column on met3; REPP from xref's row, IREF from the bottom row's bar
+    # BOOST leaves its column on met3; REPP runs out to xref, IREF comes from the bottom row's bar
     y = tracks["BOOST"]
     d.rect(cell, "m3", BOOST_COLUMN[0], y - 0.2, xs["BOOST"] + 0.25, y + 0.2)
     via2(cell, xs["BOOST"], y)
-    track(cell, tracks["REPP"], xs["REPP_REPLICA"], xs["REPP_OFF"])
-    via2(cell, xs["REPP"], tracks["REPP"])
-    repp = ends["REPP"]
-    d.rect(cell, "m1", repp[2] - 0.1, repp[1], xs["REPP_REPLICA"], repp[3])
-    via1(cell, xs["REPP_REPLICA"], mid(repp))
+    track(cell, tracks["REPP"], xs["REPP_REPLICA"], repp)
+    for net in ("REPP", "REPP_OFF"):
+        via2(cell, xs[net], tracks["REPP"])
     bar_to(cell, ends["IREF"], xs["IREF_ARRAY"])
     track(cell, tracks["IREF"], xs["IREF_ARRAY"], xs["IREF"])
 

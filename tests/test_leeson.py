@@ -156,6 +156,11 @@ X20 pairp pairgatep tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20
 X21 tail tail tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
 X30 vargatep VSS VSS sky130_fd_pr__res_high_po_0p35 l=10.7
 X31 tail VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+X40 xtail_repp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X41 VDD xtail_repp vbn VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 m=2
+X42 vbn vbn xtail_reps VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15
+X43 xtail_reps vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5
+X44 vbn pairgatep VSS sky130_fd_pr__res_high_po_0p35 l=20
 .ends vco_core
 """
 
@@ -166,6 +171,9 @@ def test_noise_classes_of_a_renumbered_core():
     assert sorted(parts["tail"]) == ["xcore.x12", "xcore.x4", "xcore.x9"]
     assert sorted(parts["reference"]) == ["xcore.x15", "xcore.x16"]
     assert parts["gate"] == ["xcore.x30"]
+    # the replica behind VBN, found through VBN's channels and the gates of what conducts to it;
+    # the reference device that feeds it is gated from IREF and belongs to the bias side
+    assert sorted(parts["bias"]) == ["xcore.x40", "xcore.x41", "xcore.x42", "xcore.x43", "xcore.x44"]
 
 
 def test_noise_classes_of_the_schematic_core():
@@ -174,6 +182,7 @@ def test_noise_classes_of_the_schematic_core():
     assert {f"xcore.xtail.{name}" for name in ("xfixed", "xleg0", "xleg1", "xleg2", "xleg3")} <= set(parts["tail"])
     assert {"xcore.xtail.xdiode", "xcore.xtail.xdrop"} <= set(parts["reference"])
     assert sorted(parts["gate"]) == ["xcore.xvaractor.xbiasn", "xcore.xvaractor.xbiasp"]
+    assert {f"xcore.xtail.{name}" for name in ("xref1", "xref4", "xrepd", "xrepo", "xrepl", "xreps1", "xreps4")} <= set(parts["bias"])
 
 
 def test_a_core_without_its_tail_fails():
