@@ -45,7 +45,8 @@ MACRO = ("benches/margin.sp", "benches/whole.sp")
 EXTRACTED = spice.ROOT / "build" / "extracted" / "vco_core_folded.spice"
 # the trim, where the untrimmed macro is weakest
 TRIMMED = ("ss, 85 C, 1.62 V, high passives", "ff, 85 C, 1.98 V, high passives")
-TRIM = [("amp_vpk", 0.5, None), ("freq_error_pct", None, 0.5), ("div_toggles", 1, None), ("out_ratio", None, PIN_RATIO)]
+TRIM = [("amp_vpk", 0.5, None), ("freq_error_pct", None, 0.5), ("div_toggles", 1, None), ("out_ratio", None, PIN_RATIO),
+        ("pn_1mhz_dbc", None, -108)]
 
 
 def macro(folder):
@@ -100,7 +101,8 @@ def trim(folder, setting):
     cells = folder / "cells.spice"
     cells.write_text(EXTRACTED.read_text() + (spice.ROOT / "circuits" / "vco_buffer.spice").read_text())
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(cells), SIGNOFF_VDD=str(setting["vdd"]))
+                       SIGNOFF_NETLIST=str(cells), SIGNOFF_VDD=str(setting["vdd"]),
+                       SIGNOFF_TEMP=str(setting["temp"]))
     done = subprocess.run([sys.executable, "-m", "dioptra_lc.trim_bench"], cwd=spice.ROOT, env=environment,
                           capture_output=True, text=True)
     if done.returncode:

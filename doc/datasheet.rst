@@ -157,10 +157,10 @@ returns codes with at least 0.5 V on the tank and the divider stage toggling.
 
 The phase-noise rows are Leeson estimates with frequency-modulation terms, taken with the core
 extracted. At mid codes the estimate misses the specification's -108 dBc/Hz at slow_cold
-(-105.2 dBc/Hz): bias noise on the pair's gates and the tail pushes the frequency there, because
+(-104.4 dBc/Hz): bias noise on the pair's gates and the tail pushes the frequency there, because
 the pair's capacitance rises steeply with amplitude at ss, -40 C and 1.62 V. At the codes that the
-trim returns, which carry less tail current there, it is -111.0 dBc/Hz. At ss, 85 C, 1.62 V with
-high passives the trim needs T = 10, and the estimate at its codes is -104.6 dBc/Hz.
+trim returns, which carry less tail current there, it is -109.8 dBc/Hz. At ss, 85 C, 1.62 V with
+high passives the trim needs T = 10, and the estimate at its codes is -104.4 dBc/Hz.
 
 Curves
 ------
@@ -221,19 +221,20 @@ B = 0, 8, 16, 24 and 31 and VTUNE = 0, 0.9 and 1.8 V (T = 8):
      - Largest amplitude error
    * - tt
      - 0.11%
-     - 2.2%
-   * - slow_cold
-     - 0.48%
      - 2.3%
+   * - slow_cold
+     - 0.15%
+     - 1.3%
    * - fast_hot
      - 0.13%
      - 5.4%
 
-The specification allows 1% in frequency. At slow_cold the error grows with the bank code, because
-the pair's large-signal capacitance there moves by about 40 fF between 0.5 and 0.9 V of amplitude
-and the model holds it at its mid-code value. The amplitude is a second figure and is not judged.
-Over all 32 codes the model gives a band of 2.100 to 2.563 GHz at slow_cold, 2.222 to 2.677 GHz at
-tt and 2.340 to 2.778 GHz at fast_hot, with adjacent codes overlapping by at least 31.9 MHz (M).
+The specification allows 1% in frequency. At slow_cold the pair's large-signal capacitance moves
+by about 40 fF between 0.5 and 0.9 V of amplitude, and the model holds it at its value for the
+mid-code amplitude, so its error there can grow with the bank code as the amplitude falls. The
+amplitude is a second figure and is not judged. Over all 32 codes the model gives a band of 2.107
+to 2.564 GHz at slow_cold, 2.222 to 2.677 GHz at tt and 2.340 to 2.778 GHz at fast_hot, with
+adjacent codes overlapping by at least 32.0 MHz (M).
 
 Application notes
 -----------------
@@ -248,7 +249,7 @@ Coil
 
 Reference current
    IREF must be a 200 uA current source into the pin. Its noise matters: at slow_cold the
-   frequency moves by about -260 MHz per mA of IREF, so the reference's noise at 100 kHz to 1 MHz
+   frequency moves by about -265 MHz per mA of IREF, so the reference's noise at 100 kHz to 1 MHz
    reaches the phase noise directly. Filter the reference before the pin.
 
 Loop filter
@@ -260,7 +261,7 @@ Loop filter
 
 Enable sequencing
    Apply VDD, IREF and the codes, then raise EN. The tank reaches 90% of its amplitude within
-   57 ns of the edge (E). An enable boost charges the pair's coupling capacitors for about 45 ns,
+   61 ns of the edge (E). An enable boost charges the pair's coupling capacitors for about 45 ns,
    and it is re-armed while EN is low, so a short low pulse of EN still gives a full boost. With
    EN low the macro draws under 1 uA besides the reference current.
 
@@ -269,9 +270,9 @@ Open items
 
 Two rows of the specification and the project are not met, and signoff/pending lists them:
 
-- Phase noise at 1 MHz at mid codes misses at slow_cold: -105.2 dBc/Hz against -108 (L on E).
+- Phase noise at 1 MHz at mid codes misses at slow_cold: -104.4 dBc/Hz against -108 (L on E).
 - The largest MOSFET terminal voltage reaches 1.996 V at fast_hot against 1.98 V, on the EN
   input (E).
 
-The stretch goal of -116 dBc/Hz at tt is missed by 0.03 dB (-115.97 dBc/Hz, L on E). The macro is
-therefore not signed off: the last line of its signoff run is not SIGNOFF PASS.
+The stretch goal of -116 dBc/Hz at tt is met by 0.02 dB (-116.02 dBc/Hz, L on E). The macro is
+not signed off: the last line of its signoff run is not SIGNOFF PASS.

@@ -119,11 +119,12 @@ below was shown with a worked case on the first cut's own runs.
      - The Leeson estimate's tail term counts the pair twice and misses frequency modulation.
      - medium
      - The tail term comes from the tail devices' own noise at full bias, found by the nets they
-       connect; FM terms for the tune line and the varactor gate bias through Kvco, and for the tail
-       and reference noise through the pushing, with Kvco and pushing from transients of the bench.
+       connect; FM terms for the tune line and the varactor gate bias through Kvco, for the tail
+       and reference noise through the IREF pushing, and for the replica behind VBN through the
+       VBN pushing, each pushing from transients of the bench.
      - phase_noise bench printing every term at every corner; tests/test_leeson.py. With the terms
-       counted, the row phase_noise misses at slow_cold (-105.2 dBc/Hz), which signoff/pending
-       keeps.
+       counted, the row phase_noise misses at slow_cold (-104.4 dBc/Hz after one attempt), which
+       signoff/pending keeps.
    * - D5
      - An off bank switch, its plates held at VDD, saw 2.2 V across its gate oxide at fast_hot; a
        varactor at VTUNE = 1.8 V saw 2.03 to 2.12 V.

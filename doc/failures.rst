@@ -190,3 +190,21 @@ Phase noise at slow_cold misses once the frequency-modulation terms are counted
    it by 101 mV and the frequency by -109 MHz/V, and .noise puts 80.6 nV/rtHz on VBN at 1 MHz: 55%
    from xref (w = 4, l = 0.5), 32% from xreps (w = 1.2, l = 0.5), 9% from the mirror diode and 5%
    from the pmos replica mirror. Together that is about -104 dBc/Hz through VBN alone.
+
+Phase noise, attempt 1: the replica behind VBN
+   xref (one 4/0.5 finger) and xreps (1.2/0.5) made 87% of VBN's flicker noise. Both became stacks
+   of L = 0.5 fingers: xref 4 in series and 4 in parallel, still a half unit, and xreps 4 in series
+   and 2 in parallel at 2 um, which brings VBN back to within 4.2 mV of its old value at every
+   corner. A single longer device of the same area moved VBN by up to 48 mV, because its current
+   does not follow the mirror's over the corners. VBN's noise at 1 MHz at slow_cold fell from 80.5 to
+   29 nV/rtHz. The estimate then also gained the term it lacked: VBN's own noise through its
+   pushing (-112 MHz/V at slow_cold, from 5 uA steps into VBN), which had been left out, so the
+   earlier -105.2 dBc/Hz read about 3.5 dB optimistic. With the term counted, slow_cold went from
+   about -101.5 to -104.4 dBc/Hz, still short of -108. The rest is the mirror diode's flicker noise
+   through the IREF pushing (-105.5 dBc/Hz). DRC, LVS, the start-up margin (2.81) and t90 (56.8 ns)
+   did not change.
+
+Crossings printed no trim figures
+   The trim bench reads the temperature for its phase-noise run from SIGNOFF_TEMP, which the
+   crossings runner did not set, so both trim crossings printed an error instead of figures. The
+   runner now passes the temperature with the other settings.

@@ -88,7 +88,7 @@ settle_NODE_reenable_ns of `signoff sim signoff/dioptra_lc.toml startup`):
 | the tank common mode | the PMOS pair's VSG below VDD | settle_vcommon |
 
 On the extracted core every node settles within 129 ns of either edge at every corner, and t90 is
-at most 56.6 ns (first edge at slow_cold; re-enable 41.4 ns there).
+at most 60.9 ns (re-enable at tt; first edge 56.8 ns at slow_cold).
 
 ## Layout
 
@@ -118,7 +118,7 @@ extraction, where the spine bodies are not tied.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/dioptra_lc.toml -j 6` on
+Every figure below comes from one run of `signoff run signoff/dioptra_lc.toml -j 8` on
 2026-12-25, with the core extracted and the buffers, coil model and wiring on their schematics
 (signoff's table labels such rows "on the schematic" because vco_buffer has no layout). The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff,
@@ -132,40 +132,43 @@ core at that corner.
 | tune_low: f at B = 31, lowest (GHz) | at most 2.36 | 2.223 | 2.106 | 2.343 |
 | tune_high: f at B = 0, highest (GHz) | at least 2.52 | 2.677 | 2.552 | 2.774 |
 | code_overlap (MHz) | at least 0 | 34.4 | 31.6 | 35.2 |
-| code_overlap_mismatch, 5 samples at tt (MHz) | at least 0 | 34.27 to 34.47 | | |
-| phase_noise at 1 MHz, mid codes (dBc/Hz) | at most -108 | -116.0 | -105.2 (missed) | -117.6 |
-| phase_noise_stretch, tt only (dBc/Hz) | at most -116 | -115.97 (missed, stretch) | | |
-| startup: t90 from the EN edge, first or re-enable (ns) | at most 200 | 45.7 | 56.6 | 36.6 |
+| code_overlap_mismatch, 5 samples at tt (MHz) | at least 0 | 34.34 to 34.43 | | |
+| phase_noise at 1 MHz, mid codes (dBc/Hz) | at most -108 | -116.0 | -104.4 (missed) | -117.6 |
+| phase_noise_stretch, tt only (dBc/Hz) | at most -116 | -116.02 | | |
+| startup: t90 from the EN edge, first or re-enable (ns) | at most 200 | 60.9 | 56.8 | 36.5 |
 | startup_margin, slow_cold only | at least 2 | | 2.81 | |
-| amplitude after trim, on the tank (V) | at least 0.5 | 0.617 | 0.618 | 0.617 |
-| trim_error after trim (%) | at most 0.5 | 0.18 | 0.34 | 0.14 |
-| power at mid codes, tt only (mW) | at most 9 | 6.30 | | |
+| amplitude after trim, on the tank (V) | at least 0.5 | 0.617 | 0.617 | 0.618 |
+| trim_error after trim (%) | at most 0.5 | 0.18 | 0.32 | 0.15 |
+| power at mid codes, tt only (mW) | at most 9 | 6.29 | | |
 | oscillates_typ: f at mid codes, tt only (GHz) | 2.36 to 2.52 | 2.415 | | |
-| drive: divider input peak, mid codes (V) | at least 0.2 | 0.546 | 0.531 | 0.557 |
-| model_agreement: model against transistors, 15 points (%) | at most 1 | 0.11 | 0.48 | 0.13 |
+| drive: divider input peak, mid codes (V) | at least 0.2 | 0.546 | 0.530 | 0.557 |
+| model_agreement: model against transistors, 15 points (%) | at most 1 | 0.11 | 0.15 | 0.13 |
 | divider_toggles (project) | at least 1 | 1 | 1 | 1 |
 | kvco_mid: Kvco at 0.9 V over its peak (project) | at least 0.5 | 1.00 | 0.789 | 0.984 |
 | pull_ratio: lesser pull from 0.9 V over half the largest step (project) | at least 1 | 2.96 | 1.10 | 2.36 |
 | oxide_voltage: largest VGS, VGD or VDS over a cycle (project, V) | at most 1.98 | 1.930 | 1.906 | 1.996 (missed) |
 | off_current: supply with EN low (project, uA) | at most 1 | 0.0025 | 0.0016 | 0.184 |
 | trim_divider_toggles (project) | at least 1 | 1 | 1 | 1 |
-| trim_phase_noise: at the trimmed codes (project, dBc/Hz) | at most -108 | -113.7 | -111.0 | -114.9 |
+| trim_phase_noise: at the trimmed codes (project, dBc/Hz) | at most -108 | -113.8 | -109.8 | -114.9 |
 | trim_amplitude_hot_high_passives, slow_cold at 85 C (project, V) | at least 0.5 | | 0.597 | |
 | trim_divider_hot_high_passives, slow_cold at 85 C (project) | at least 1 | | 1 | |
-| model_tune_low: model f at B = 31, VTUNE = 1.8 V (project, GHz) | at most 2.36 | 2.222 | 2.100 | 2.340 |
-| model_tune_high: model f at B = 0, VTUNE = 0 V (project, GHz) | at least 2.52 | 2.677 | 2.563 | 2.778 |
-| model_code_overlap: all 32 codes in the model (project, MHz) | at least 0 | 33.7 | 31.9 | 34.9 |
+| model_tune_low: model f at B = 31, VTUNE = 1.8 V (project, GHz) | at most 2.36 | 2.222 | 2.107 | 2.340 |
+| model_tune_high: model f at B = 0, VTUNE = 0 V (project, GHz) | at least 2.52 | 2.677 | 2.564 | 2.778 |
+| model_code_overlap: all 32 codes in the model (project, MHz) | at least 0 | 33.7 | 32.0 | 34.9 |
 | tank_series_resistance: coil lead and longer spine (project, ohm) | at most 0.3 | 0.160 | 0.143 | 0.153 |
 | coil_q, tt only (project) | 7.8 to 8.2 | 8.01 (coil model) | | |
 
-Two rows are missed. phase_noise misses at slow_cold, -105.2 dBc/Hz against -108, once the
-estimate counts the frequency-modulation terms (design review D4). The bias noise of the pair's
-gates and the tail pushes the frequency there by -260 MHz per mA of IREF, because at ss, -40 C
-and 1.62 V the pair's capacitance rises steeply with amplitude; at 1 MHz, 87% of the 80.6 nV/rtHz
-on VBN comes from the flicker noise of two small replica devices (doc/failures.rst). oxide_voltage
-misses at fast_hot, 1.996 V against 1.98 V, on the EN line: every logic input held at VDD through
-the bench's 1 kohm drivers carries 8 to 16 mV of f0 and 2f0 ripple coupled from tank-borne nets
-under the spine. signoff/pending holds both with their attempts.
+Two rows are missed. phase_noise misses at slow_cold, -104.4 dBc/Hz against -108, once the
+estimate counts the frequency-modulation terms (design review D4). At ss, -40 C and 1.62 V the
+pair's capacitance rises steeply with amplitude, so bias noise pushes the frequency: -265 MHz per
+mA of IREF and -112 MHz per volt of VBN. The mirror diode's flicker noise through the IREF pushing
+(-105.5 dBc/Hz) is the largest term. One attempt is recorded: the replica behind VBN was rebuilt
+from stacks of unit fingers, which took VBN's noise at 1 MHz from 80.5 to 29 nV/rtHz and the
+estimate at slow_cold from about -101.5 to -104.4 dBc/Hz (doc/failures.rst). oxide_voltage misses
+at fast_hot, 1.996 V against 1.98 V, on the EN line: every logic input held at VDD through the
+bench's 1 kohm drivers carries 8 to 16 mV of f0 and 2f0 ripple coupled from tank-borne nets under
+the spine. signoff/pending holds both with their attempts. The stretch goal of -116 dBc/Hz at tt
+is met by 0.02 dB.
 
 Frequencies are corrected for the phase error of ngspice's trapezoidal rule at the run's own time
 steps (0.18% at the 10 ps steps used; measure.frequency). At slow_cold the pair-gate bias and VBN
@@ -183,13 +186,13 @@ those codes from the phase_noise sequence run there:
 
 | Corner | B | T | Error | Tank | Pins | Pin/tank | Phase noise | Measurements |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14 | 5 | -0.18% | 0.617 V | 0.477 V | 0.773 | -113.7 dBc/Hz | 10 |
-| slow_cold | 7 | 4 | +0.34% | 0.618 V | 0.489 V | 0.793 | -111.0 dBc/Hz | 15 |
-| fast_hot | 23 | 5 | -0.14% | 0.617 V | 0.459 V | 0.744 | -114.9 dBc/Hz | 11 |
-| slow_cold at 85 C | 5 | 10 | -0.30% | 0.597 V | 0.468 V | 0.784 | -104.6 dBc/Hz | 13 |
+| tt | 14 | 5 | -0.18% | 0.617 V | 0.477 V | 0.773 | -113.8 dBc/Hz | 10 |
+| slow_cold | 7 | 4 | +0.32% | 0.617 V | 0.489 V | 0.793 | -109.8 dBc/Hz | 15 |
+| fast_hot | 23 | 5 | -0.15% | 0.618 V | 0.459 V | 0.744 | -114.9 dBc/Hz | 11 |
+| slow_cold at 85 C | 5 | 10 | -0.30% | 0.597 V | 0.468 V | 0.784 | -104.4 dBc/Hz | 13 |
 
 The row trim_phase_noise is judged at the three corners. At the crossing of slow transistors, low
-supply and high passives at 85 C the trim needs T = 10, and the estimate there is -104.6 dBc/Hz,
+supply and high passives at 85 C the trim needs T = 10, and the estimate there is -104.4 dBc/Hz,
 for the same cause as the miss at mid codes at slow_cold. The pin-to-tank ratio is 0.727 to 0.797 over the corners and crossings at mid codes (whole bench;
 doc/crossings.rst).
 
@@ -200,21 +203,24 @@ estimate):
 
 | Term | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| total | -116.0 | -105.2 | -117.6 |
+| total | -116.0 | -104.4 | -117.6 |
 | Leeson: tank, core and tail near 2 f0 | -119.3 | -120.4 | -118.9 |
 | tune line (loop filter) through Kvco | -130.0 | -133.1 | -131.7 |
 | varactor gate bias through Kvco | -122.4 | -125.2 | -124.5 |
-| tail devices through pushing | -136.2 | -117.6 | -155.4 |
-| reference and bias through pushing | -121.7 | -105.7 | -140.9 |
-| carrier f0 (GHz) and Vpk (V) | 2.415, 0.770 | 2.312, 0.702 | 2.517, 0.843 |
+| tail devices through the IREF pushing | -136.3 | -117.4 | -152.8 |
+| reference through the IREF pushing | -122.2 | -105.5 | -138.9 |
+| VBN replica through the VBN pushing | -134.7 | -112.8 | -148.7 |
+| carrier f0 (GHz) and Vpk (V) | 2.414, 0.770 | 2.312, 0.701 | 2.517, 0.843 |
 | loaded Q | 7.33 | 7.79 | 7.87 |
-| F, core and tank / tail near 2 f0 | 2.64 / 4.01 | 2.50 / 4.30 | 2.75 / 4.43 |
-| Kvco at 0.9 V (MHz/V) | 110.7 | 87.9 | 83.9 |
-| pushing by IREF (MHz/mA) | +44.9 | -260.5 | -5.2 |
+| F, core and tank / tail near 2 f0 | 2.64 / 4.02 | 2.50 / 4.29 | 2.75 / 4.44 |
+| Kvco at 0.9 V (MHz/V) | 110.7 | 87.9 | 83.8 |
+| pushing by IREF (MHz/mA) | +42.6 | -265.0 | -6.6 |
+| pushing by VBN (MHz/V) | -7.6 | -111.7 | -1.4 |
 
 The tail term comes from the tail devices' own noise at full bias, found in the netlist by the nets
-they connect. Kvco and pushing come from transients of the same bench (VTUNE 0.9 V plus and minus
-50 mV, IREF plus and minus 10 uA).
+they connect; the VBN term from the replica behind VBN, found the same way. Kvco and the pushings
+come from transients of the same bench (VTUNE 0.9 V plus and minus 50 mV, IREF plus and minus
+10 uA, 5 uA into and out of VBN).
 
 ### Model
 
@@ -225,8 +231,8 @@ conductance i = -Isat tanh(gm v / Isat) scaled by the tail code and IREF. The mo
 extracted core (the coil's admittance, the AC admittance of the rest of the macro against B, VTUNE
 and T, and its describing function against amplitude and VTUNE), runs it for all 32 codes at
 VTUNE 0, 0.9 and 1.8 V, and compares it with 30 ns transients of the extracted macro at B = 0, 8,
-16, 24 and 31 and VTUNE 0, 0.9 and 1.8 V: within 0.11%, 0.48% and 0.13% in frequency and 2.2%,
-2.3% and 5.4% in amplitude at tt, slow_cold and fast_hot. `make model` compiles it with OpenVAF,
+16, 24 and 31 and VTUNE 0, 0.9 and 1.8 V: within 0.11%, 0.15% and 0.13% in frequency and 2.3%,
+1.3% and 5.4% in amplitude at tt, slow_cold and fast_hot. `make model` compiles it with OpenVAF,
 and `make model-curves` writes doc/model_curves.csv (all 32 codes at ten VTUNE points, three
 corners) from the last signoff run's parameters.
 
@@ -239,7 +245,7 @@ varactor_half_width.patch sizes and draws both varactors at half their width: th
 the smaller tuning capacitance and the model's lowest frequency misses model_tune_low at fast_hot
 (2.371 GHz). A fault in the drawing alone is caught by LVS before extraction, which is why both
 change the schematic too; signoff/vco_core.toml keeps the layout fault (a bank cell on the wrong
-bit line), which LVS catches. The run above caught both circuit faults (308 s).
+bit line), which LVS catches. The run above caught both circuit faults (282 s).
 
 The datasheet (doc/datasheet.rst) and its plots come from the same run: `make model-curves`, then
 `make plots`, which writes doc/tuning.png (the model's tuning curves with the transistor points),
@@ -281,25 +287,24 @@ for each measurement in turn (doc/trim.rst).
 ## CPU time
 
 Each ngspice run takes one thread. The time of one run of each bench, from the first to the last
-file of its run folder in the signoff run of 2026-12-25, with the core extracted and 6 runs at
-once on 8 cores:
+file of its run folder in the run of `signoff run signoff/dioptra_lc.toml --release -j 8` on
+2026-12-25, with the core extracted and 8 runs at once on 8 cores:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| tuning (69 transients of 9 ns) | 3 corners and 5 mismatch samples | 316 to 350 s |
-| model (block simulations, 96 model runs, 15 transients of 30 ns) | 3 | 292 to 305 s |
-| trim (10 to 15 transients of 20 ns, one of 80 ns, phase noise at the codes) | 4 (3 corners, slow_cold at 85 C) | 241 to 312 s |
-| startup (200 ns of bias alone, 275 ns with the tank) | 3 | 179 to 195 s |
-| phase_noise | 3 | 79 to 85 s |
-| oxide (two transients of 20 ns at 4 ps) | 3 | 50 to 51 s |
-| whole | 3 | 16 to 25 s |
-| margin, off, coil | 3, 3, 1 | under 4 s |
+| tuning (69 transients of 9 ns) | 3 corners and 5 mismatch samples | 274 to 285 s |
+| trim (10 to 15 transients of 20 ns, one of 80 ns, phase noise at the codes) | 4 (3 corners, slow_cold at 85 C) | 223 to 269 s |
+| model (block simulations, 96 model runs, 15 transients of 30 ns) | 3 | 244 to 249 s |
+| startup (200 ns of bias alone, 275 ns with the tank) | 3 | 137 to 151 s |
+| phase_noise | 3 | 95 to 101 s |
+| oxide (two transients of 20 ns at 4 ps) | 3 | 40 to 42 s |
+| whole | 3 | 14 s |
+| margin, off, coil | 3, 3, 1 | under 3 s |
 
-That is 94 core-minutes for the benches. The two circuit faults add about 16 core-minutes (308 s
-of wall time), almost all of it the model bench at three corners on the varactor fault. The
-configuration took 1389 s of wall time with 6 runs at once, 109 core-minutes of user time in all.
-The core's own configuration (DRC, LVS, extraction, core_range, the layout fault) takes about one
-minute. @CI@
+That is 81 core-minutes for the benches. The two circuit faults took 264 s of wall time, almost
+all of it the model bench at three corners on the varactor fault (about 12 core-minutes). The
+configuration took 994 s of wall time and 93 core-minutes of user time in all. The core's own
+configuration (DRC, LVS, extraction, core_range, the layout fault) takes about 20 s. @CI@
 
 ## Tools
 
@@ -307,14 +312,20 @@ The project needs ngspice 45, OpenVAF, Magic, netgen and KLayout with the SKY130
 PDK_ROOT, Python 3 with NumPy, gdstk, pytest and matplotlib (for `make plots`), and `signoff`, the
 sign-off command installed on the machine, which checks the layout, extracts it, runs every bench
 at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off.
-@VERDICT@
+
+| Configuration | `signoff run` | `signoff run --release` (2026-12-25) |
+|---|---|---|
+| signoff/vco_core.toml | SIGNOFF PASS | SIGNOFF PASS |
+| signoff/dioptra_lc.toml | SIGNOFF OPEN: what fails (phase_noise at slow_cold, oxide_voltage at fast_hot) is on the pending list | SIGNOFF FAIL: a release allows no open row, and neither row has three recorded attempts |
+
+The macro is therefore not signed off. The core is.
 
 ## Open items
 
 signoff/pending lists what is not met, and `make check` prints it:
 
-- phase_noise at slow_cold, -105.2 dBc/Hz against -108 (Leeson estimate with FM terms, extracted
+- phase_noise at slow_cold, -104.4 dBc/Hz against -108 (Leeson estimate with FM terms, extracted
   core), with its analysis and attempts;
 - oxide_voltage at fast_hot, 1.996 V against 1.98 V, with its two attempts.
 
-The stretch goal of -116 dBc/Hz at tt is missed by 0.03 dB; a stretch row gates nothing.
+The stretch goal of -116 dBc/Hz at tt is met by 0.02 dB; a stretch row gates nothing.
