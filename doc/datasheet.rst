@@ -194,7 +194,8 @@ target on the pins (0.44 V, which is 0.55 V on the tank at the highest pin-to-ta
 then the neighbouring bank codes are read again after each change of B or T until both are
 stable. A part that lands more than 0.5% from 2.44 GHz or short of the target gets an error and
 no codes. It takes 10 to 15 measurements. The codes must be held for 1 us before each measurement,
-because the bank's plate bias recovers from a code change over about 600 ns.
+because the bank's plate bias recovers from a code change over about 600 ns (E, the code-step run
+that doc/trim.rst describes).
 
 Behavioural model
 -----------------

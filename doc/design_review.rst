@@ -156,7 +156,7 @@ below was shown with a worked case on the first cut's own runs.
        the divider stage does not toggle).
      - medium
      - The trim is run there; the band is centred so that the trim reaches 2.44 GHz at that crossing.
-       On the extracted core it returns B = 5, T = 9 with 0.559 V and the divider stage toggling
+       On the extracted core it returns B = 5, T = 10 with 0.597 V and the divider stage toggling
        (signoff run of 2026-12-25).
      - project rows trim_amplitude_hot_high_passives and trim_divider_hot_high_passives (slow_cold
        at 85 C); trim_divider_toggles at every corner; doc/crossings.rst.

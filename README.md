@@ -255,15 +255,18 @@ doc/startup.png, doc/phase_noise.png, doc/characteristics.rst and doc/vco_core.p
 
 doc/crossings.rst holds each block's shortest bench, run once outside CI (`make crossings`), at
 every crossing of process, supply, temperature and passives that the specification's ranges allow,
-with the command that made it. The table of 2026-12-25, run on the core as it is drawn
-today (213 s of wall time on 8 cores), holds 56 results: 45 met and 11 not met. The 11 are all at
-85 C: the pair_tail block bench (gm_ratio 1.89 to 2.00) and margin.sp (gm_ratio 1.46 to 1.79) held
-against the start-up factor of two, which the specification sets at slow_cold alone, and whole.sp
-at untrimmed mid codes with high passives (2.28 to 2.29 GHz, div_vpk 0.31 V, the divider stage not
-toggling). The trim mends the last: at ss, 85 C, 1.62 V and at ff, 85 C, 1.98 V, both with high
-passives, it returns codes with 0.559 V and 0.582 V on the tank, errors of 0.29% and 0.32%, and the
-divider stage toggling. The project rows trim_amplitude_hot_high_passives and
-trim_divider_hot_high_passives keep the first of these in CI.
+with the command that made it. The table of 2026-12-25, run on the core as it is drawn today (287 s
+of wall time with 6 runs at once), holds 56 results: 43 met and 13 not met, all at 85 C. Eleven
+are the untrimmed macro: the pair_tail block bench (gm_ratio 1.89 to 2.00) and margin.sp (gm_ratio
+1.47 to 1.79) held against the start-up factor of two, which the specification sets at slow_cold
+alone, and whole.sp at untrimmed mid codes with high passives (2.28 to 2.29 GHz, div_vpk 0.31 V,
+the divider stage not toggling). The trim mends the last: at ss, 85 C, 1.62 V and at ff, 85 C,
+1.98 V, both with high passives, it returns codes with 0.597 V and 0.582 V on the tank, errors of
+0.30% and 0.33% and the divider stage toggling. Those two trim results are the other two not met,
+because the phase-noise estimate at the trimmed codes is -104.4 and -104.3 dBc/Hz there, for the
+same cause as the miss at mid codes at slow_cold. The pin-to-tank ratio stays at or under 0.792 at
+every crossing. The project rows trim_amplitude_hot_high_passives and
+trim_divider_hot_high_passives keep the first crossing in CI.
 
 ## Running
 
