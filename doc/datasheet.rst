@@ -271,9 +271,10 @@ Open items
 
 Two rows of the specification and the project are not met, and signoff/pending lists them:
 
-- Phase noise at 1 MHz at mid codes misses at slow_cold: -104.4 dBc/Hz against -108 (L on E).
+- Phase noise at 1 MHz at mid codes misses at slow_cold: -104.4 dBc/Hz against -108 (L on E),
+  after two recorded attempts.
 - The largest MOSFET terminal voltage reaches 1.996 V at fast_hot against 1.98 V, on the EN
-  input (E).
+  input (E), after two recorded attempts.
 
 The stretch goal of -116 dBc/Hz at tt is met by 0.02 dB (-116.02 dBc/Hz, L on E). The macro is
 not signed off: the last line of its signoff run is not SIGNOFF PASS.

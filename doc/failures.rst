@@ -208,3 +208,19 @@ Crossings printed no trim figures
    The trim bench reads the temperature for its phase-noise run from SIGNOFF_TEMP, which the
    crossings runner did not set, so both trim crossings printed an error instead of figures. The
    runner now passes the temperature with the other settings.
+
+Phase noise, attempt 2: a filter on the mirror's gate line (screened, not built)
+   The mirror outputs, the trim switches, the xref stack and the NBIAS filter were moved onto a gate
+   line of their own, fed from the diode node through 1.06 Mohm of res_high_po with 5.5 pF of MOS
+   capacitance (a pole at 27 kHz at slow_cold), and bypassed by an lvt nmos on BOOSTON in parallel
+   with an lvt pmos on ENSLOW during the enable boost. This was simulated only on an edited copy of
+   the extracted netlist, with the estimate referring the mirror's noise through the reference's
+   low-frequency gain, because the gain at 1 MHz would cancel the filter (on the unchanged core that
+   reading is -104.75 dBc/Hz at slow_cold). The reference term fell from -106.0 to -117.3 dBc/Hz and
+   the total at slow_cold to -109.6 dBc/Hz (tt -117.3), with the VBN term, -112.5, now the largest.
+   Start-up was not intact: t90 rose to 69 ns on the first edge and 80 ns on re-enable at
+   slow_cold, and when the boost ends the tail's settling couples onto the now high-impedance line,
+   which is left 6 to 8 mV off and relaxes over about 6 us, raising the amplitude at tt by 2.8%. A
+   single 4 um nmos bypass did not conduct at ss, -40 C and 1.62 V and left the line 28 mV low.
+   The attempt was not drawn. The next one opens the bypass on a delay of its own, after the tail
+   has settled, with slow edges.

@@ -162,9 +162,12 @@ Two rows are missed. phase_noise misses at slow_cold, -104.4 dBc/Hz against -108
 estimate counts the frequency-modulation terms (design review D4). At ss, -40 C and 1.62 V the
 pair's capacitance rises steeply with amplitude, so bias noise pushes the frequency: -265 MHz per
 mA of IREF and -112 MHz per volt of VBN. The mirror diode's flicker noise through the IREF pushing
-(-105.5 dBc/Hz) is the largest term. One attempt is recorded: the replica behind VBN was rebuilt
-from stacks of unit fingers, which took VBN's noise at 1 MHz from 80.5 to 29 nV/rtHz and the
-estimate at slow_cold from about -101.5 to -104.4 dBc/Hz (doc/failures.rst). oxide_voltage misses
+(-105.5 dBc/Hz) is the largest term. Two attempts are recorded (doc/failures.rst). The first,
+built, rebuilt the replica behind VBN from stacks of unit fingers, which took VBN's noise at 1 MHz
+from 80.5 to 29 nV/rtHz and the estimate at slow_cold from about -101.5 to -104.4 dBc/Hz. The
+second, a filter on the mirror's gate line bypassed during the enable boost, reached -109.6 dBc/Hz
+on an edited copy of the extracted netlist but disturbed the bias after the boost, and was not
+drawn. oxide_voltage misses
 at fast_hot, 1.996 V against 1.98 V, on the EN line: every logic input held at VDD through the
 bench's 1 kohm drivers carries 8 to 16 mV of f0 and 2f0 ripple coupled from tank-borne nets under
 the spine. signoff/pending holds both with their attempts. The stretch goal of -116 dBc/Hz at tt
@@ -332,7 +335,7 @@ The macro is therefore not signed off. The core is.
 signoff/pending lists what is not met, and `make check` prints it:
 
 - phase_noise at slow_cold, -104.4 dBc/Hz against -108 (Leeson estimate with FM terms, extracted
-  core), with its analysis and attempts;
+  core), with its analysis and two attempts;
 - oxide_voltage at fast_hot, 1.996 V against 1.98 V, with its two attempts.
 
 The stretch goal of -116 dBc/Hz at tt is met by 0.02 dB; a stretch row gates nothing.
