@@ -311,9 +311,10 @@ That is 81 core-minutes for the benches. The two circuit faults took 264 s of wa
 all of it the model bench at three corners on the varactor fault (about 12 core-minutes). The
 configuration took 994 s of wall time and 93 core-minutes of user time in all. The core's own
 configuration (DRC, LVS, extraction, core_range, the layout fault) takes about 20 s. `.ci/run` on
-a clean clone, tests, layout and extraction included, took 1200 s of wall time on 8 cores on
-2026-12-25, with two other simulations sharing the machine, and printed the same values as the runs
-above: SIGNOFF OPEN for dioptra_lc and SIGNOFF PASS for vco_core. On a 2-core machine the benches
+a clean clone, tests, layout and extraction included, took 1056 s of wall time on 8 cores on
+2026-12-25 (1200 s in an earlier clean-clone run with two other simulations sharing the machine)
+and printed the same values as the runs above: SIGNOFF OPEN for dioptra_lc and SIGNOFF PASS for
+vco_core. On a 2-core machine the benches
 and faults come to about 50 minutes.
 
 ## Tools
