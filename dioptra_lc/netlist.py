@@ -57,8 +57,9 @@ def read(text):
     return found
 
 
-def mosfets(subcircuits, model, nodes, path):
-    """(instance path, model, {d, g, s, b: node}) of every MOSFET inside one instance of model.
+def leaves(subcircuits, model, nodes, path):
+    """(instance path, model, [node, ...]) of every instance inside one instance of model whose model
+    is no subcircuit of the netlist.
 
     nodes are the instance's node names as seen from outside; inner nets become path.net.
     """
@@ -76,9 +77,16 @@ def mosfets(subcircuits, model, nodes, path):
 
     for name, inner, kind in cell.instances:
         where = f"{path}.{name}"
+        if kind in subcircuits:
+            yield from leaves(subcircuits, kind, [net(node) for node in inner], where)
+        else:
+            yield where, kind, [net(node) for node in inner]
+
+
+def mosfets(subcircuits, model, nodes, path):
+    """(instance path, model, {d, g, s, b: node}) of every MOSFET inside one instance of model."""
+    for where, kind, inner in leaves(subcircuits, model, nodes, path):
         if MOSFET.match(kind):
             if len(inner) != 4:
                 raise NetlistError(f"{where} is a MOSFET with {len(inner)} nodes")
-            yield where, kind, dict(zip("dgsb", map(net, inner)))
-        elif kind in subcircuits:
-            yield from mosfets(subcircuits, kind, [net(node) for node in inner], where)
+            yield where, kind, dict(zip("dgsb", inner))

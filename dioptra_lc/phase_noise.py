@@ -60,27 +60,6 @@ def _core_nodes():
     raise MeasureError(f"{MACRO} places no {CORE}")
 
 
-def _leaves(subcircuits, model, nodes, path):
-    cell = subcircuits[model]
-    if len(nodes) != len(cell.ports):
-        raise MeasureError(f"{path} gives {len(nodes)} nodes to {model}, which has {len(cell.ports)} ports")
-    outside = dict(zip(cell.ports, nodes))
-
-    def net(name):
-        if name in ("0", "gnd"):
-            return "0"
-        return outside.get(name, f"{path}.{name}")
-
-    for name, inner, kind in cell.instances:
-        where = f"{path}.{name}"
-        if kind.startswith(KIT):
-            yield where, kind, [net(node) for node in inner]
-        elif kind in subcircuits:
-            yield from _leaves(subcircuits, kind, [net(node) for node in inner], where)
-        else:
-            raise MeasureError(f"{where} is an instance of {kind}, which no netlist defines")
-
-
 def core_devices(text):
     """(path, kind, nets) of every kit device of the core, and whether the core is extracted.
 
@@ -97,7 +76,14 @@ def core_devices(text):
     except netlist.NetlistError as error:
         raise MeasureError(f"the netlists cannot be read: {error}") from None
     extracted = all(kind.startswith(KIT) for _, _, kind in subcircuits["vco_core"].instances)
-    return list(_leaves(subcircuits, "vco_core", _core_nodes(), CORE)), extracted
+    try:
+        found = list(netlist.leaves(subcircuits, "vco_core", _core_nodes(), CORE))
+    except netlist.NetlistError as error:
+        raise MeasureError(f"the core cannot be flattened: {error}") from None
+    for where, kind, _ in found:
+        if not kind.startswith(KIT):
+            raise MeasureError(f"{where} is an instance of {kind}, which no netlist defines")
+    return found, extracted
 
 
 def _ends(kind, nets):
