@@ -388,7 +388,7 @@ def extract(folder, header, netlist, vdd):
     params["ref_r"] = 1e3
     lines.append(f"buffers: gain {at_mid['out_gain']:.4f}, level {at_mid['out_level']:.4f} V; tank common mode "
                  f"{at_mid['common']:.4f} V; supply {at_mid['supply'] * 1e3:.3f} mA")
-    return params, lines, a_mid
+    return params, lines
 
 
 # transistors and model in the same harness
@@ -493,7 +493,7 @@ def main():
     every = [(bank, tune) for bank in range(32) for tune in TUNES]
     try:
         osdi = compile_model(folder)
-        params, notes, _ = extract(folder, header, netlist, vdd)
+        params, notes = extract(folder, header, netlist, vdd)
         (folder / "model_params.txt").write_text(model_card(params) + "\n")
         model = model_runs(folder, header, params, osdi, every)
         figures = model_figures(model)
