@@ -90,18 +90,20 @@ destroy all
 alter venable dc = $&supply
 
 * each device's noise at the tail node near 2 f0 and at low offsets, and at the varactors, at full bias
+* The low-offset runs start at 100 Hz, below the mirror filter's pole, where the reference's gain
+* to the tail is that of the pushing steps.
 alter @iprobe[acmag] = 1
 noise v(xcore.tail) iprobe lin 25 3.8g 6.2g 1
 setplot noise1
 wrdata pn_tail_2f0.txt all
 destroy all
-noise v(xcore.tail) iprobe dec 10 100k 10meg 1
+noise v(xcore.tail) iprobe dec 10 100 10meg 1
 setplot noise1
 wrdata pn_tail_low.txt all
 destroy all
 alter @iprobe[acmag] = 0
 alter @iprobe_reference[acmag] = 1
-noise v(xcore.tail) iprobe_reference dec 10 100k 10meg
+noise v(xcore.tail) iprobe_reference dec 10 100 10meg
 setplot noise1
 let inoise = inoise_spectrum
 let onoise = onoise_spectrum

@@ -6,7 +6,7 @@
 .subckt vco_core TANKP TANKN VTUNE B4 B3 B2 B1 B0 T3 T2 T1 T0 IREF EN NBIAS VDD VSS
 xvaractor TANKP TANKN VTUNE VARGATEP VARGATEN VDD VSS vco_varactor
 xpair PAIRP PAIRN TAIL VBN PAIRGATEP PAIRGATEN VDD VSS vco_pair
-xtail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS VDD VSS vco_tail
+xtail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS MIRROR VDD VSS vco_tail
 xbank BANKP1 BANKP2 BANKP3 BANKP4 BANKP5 BANKP6 BANKP7 BANKP8 BANKN1 BANKN2 BANKN3 BANKN4 BANKN5 BANKN6 BANKN7 BANKN8
 + B4 B3 B2 B1 B0 EN VOFF VON VDD VSS vco_bank
 

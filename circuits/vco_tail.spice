@@ -1,4 +1,4 @@
-.subckt vco_tail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS VDD VSS
+.subckt vco_tail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS MIRROR VDD VSS
 
 * local inverters, minimum drive for gate lines only
 xenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -16,7 +16,16 @@ xt3n T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=6.
 * gm/ID 12 and vdsat 0.12 V at 8.3 uA/um, nfet_01v8 slow_cold table, L 0.5 for output resistance
 xdiode DIODE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdrop IREF DIODE VSS sky130_fd_pr__res_high_po w=1.41 l=8
-xfixed TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xfixed TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30 ad=0.58 as=1.16 pd=4.29 ps=8.58
+
+* mirror gate filter
+* The diode's flicker noise, about 20 nV/rtHz on its gate at 1 MHz, reaches the 15 fixed units
+* through 1.2 Mohm onto 5 pF, a pole near 27 kHz; the resistor's own noise there is 3.7 nV/rtHz.
+* A larger capacitor would slow the reference line's charge after an enable edge, which the 200 uA
+* of IREF alone supplies. The trim legs stay on the diode's own line, so that a change of T settles
+* in nanoseconds.
+xfilter IREF MIRROR VSS sky130_fd_pr__res_high_po w=0.35 l=1288
+xcfilter VSS MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * trim legs of 2, 4, 8 and 16 units, switched at the gate
 * The gate line sits near 0.85 V, where a 1.8 V switch at ss, -40 C and 1.62 V is nearly off in both
@@ -44,42 +53,47 @@ xoff3 GATE3 T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.188
 * the trim switches' code lines, and less of the tail's noise near 2 f0 reaches the tank.
 xctail TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* pair bias replica
-* A half unit sets the replica current, which the pmos mirror feeds into an lvt diode at the pair's
-* current density for T = 8. The triode device under it, driven from VBN, holds its source near
-* the tail voltage that the mirror needs, so VBN lands at that voltage plus the pair's own VGS.
-* Flicker noise of xref and xreps reaches VBN and moves the frequency, so both are stacks of L 0.5
-* fingers with 13 to 16 times the gate area of a single device.
-* xref: 4 in series, 4 in parallel, still a half unit; unit fingers keep the replica current on the
-* mirror's over the corners, which one longer device of the same area does not
-xref1 REPP IREF REF1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xref2 REF1 IREF REF2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xref3 REF2 IREF REF3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xref4 REF3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xrepd REPP REPP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrepo VBN REPP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrepl VBN VBN REPS VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-* xreps: 4 in series, 2 in parallel; 2 um fingers set REPS for the current of the stacked xref,
-* which is 9 to 17% below that of a single finger
-xreps1 REPS VBN REPS1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xreps2 REPS1 VBN REPS2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xreps3 REPS2 VBN REPS3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xreps4 REPS3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+* pair gate bias
+* VBN is 0.54 of the supply, so that it follows the tank common mode, which sits a PMOS VSG below VDD.
+* A bias that tracked the tail's own headroom instead put the NMOS drain within 26 mV of the tail
+* at ss, -40 C, 1.62 V, where the pushing by the tail current reached -265 MHz/mA. About 2.5 kohm
+* from the divider settles the pair's coupled gates within about 20 ns of the boost's end.
+* enable switch at L 0.3: a 0.15 um switch of this width leaks 0.6 uA through the divider at
+* ff, 85 C while EN is low
+xvbnon VBNTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xvbnhigh VBNTOP VBN VSS sky130_fd_pr__res_high_po w=0.35 l=3.9
+xvbnlow VBN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.1
 xcvbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* enable boost
-* After an enable edge VBN must charge each coupling capacitor of the pair by nearly 2 V, which
-* the replica current alone takes over 100 ns to do. For about 45 ns, until a slow copy of EN
-* crosses the inverter, four more units feed the replica mirror; the replica diode clamps VBN.
+* filter bypass
+* The filter holds the fixed units' gates for microseconds, so it is bypassed from each enable edge
+* until a slow copy of EN crosses the inverter, about 85 ns later, when the tail has settled. The
+* re-arm device empties the slow copy while EN is low, so a short low pulse still gives a full bypass.
 xdly EN ENSLOW VSS sky130_fd_pr__res_high_po w=0.35 l=97
 * ENSLOW on the bottom plate: the top plate, at VSS, lies under the tank spine and screens it
-xcdly VSS ENSLOW sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xbip BOOSTON ENSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xbin BOOSTON ENSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xbsw REPP BOOSTON BOOST VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xboost BOOST IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=0.58 as=1.16 pd=4.29 ps=8.58
-* re-arm: the slow copy is emptied while EN is low, so a short low pulse still gives a full boost
+xcdly VSS ENSLOW sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xbip BYPASS ENSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbin BYPASS ENSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xrearm ENSLOW ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* both halves low-threshold: the line sits near 0.85 V, where a 1.8 V nmos alone is nearly off at
+* ss, -40 C, 1.62 V; about 1 kohm charges the 5 pF within the bypass
+xbypassn IREF BYPASS MIRROR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypassp IREF ENSLOW MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pair bias boost
+* After an enable edge the tank falls from near VDD and drags the pair's coupled gates down with it,
+* and at 0.54 VDD the nmos half then conducts too little to pull the tank down quickly. Until a
+* second slow copy of EN crosses two inverters, about 30 ns, xboost shorts the upper divider
+* resistor and VBN sits near VDD.
+xdlyb EN ENBOOST VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xcdlyb VSS ENBOOST sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrearmb ENBOOST ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbop BOOSTON ENBOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbon BOOSTON ENBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xbfp BOOSTOFF BOOSTON VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbfn BOOSTOFF BOOSTON VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* from VBNTOP, which the enable switch isolates while EN is low
+xboost VBN BOOSTOFF VBNTOP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * buffer bias, a filtered copy of the mirror gate
 xrnb IREF NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=10
@@ -89,6 +103,6 @@ xcnb VSS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=2 ad=1.45 as=1.45 pd=10
 xoffi IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoffv VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffr REPP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffm MIRROR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends vco_tail

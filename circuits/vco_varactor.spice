@@ -14,9 +14,11 @@ xvaractorp VTUNE gatep VTUNE VDD sky130_fd_pr__pfet_01v8 w=1000 l=0.2 nf=200 ad=
 xvaractorn VTUNE gaten VTUNE VDD sky130_fd_pr__pfet_01v8 w=1000 l=0.2 nf=200 ad=145 as=146.4 pd=1058 ps=1069
 
 * gate bias
-* About 10 kohm settles the gates in about 20 ns after a step of the tank common mode, and puts
-* less noise on them at 1 MHz than a larger value, whose corner with the gate capacitance sits there.
-xbiasp gatep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10.7
-xbiasn gaten VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10.7
+* About 5.5 kohm: its noise on the gates moves the frequency as VTUNE does, and below the corner with
+* the gate capacitance, near 12 MHz, that noise falls with the resistance. The loss it adds through
+* the coupling capacitor is about 20 uS a side, and the gates settle within 10 ns of a step of the
+* tank common mode.
+xbiasp gatep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
+xbiasn gaten VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
 
 .ends vco_varactor

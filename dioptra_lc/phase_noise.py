@@ -21,6 +21,8 @@ KIT = "sky130_fd_pr__"
 
 OFFSET = 1e6
 WHITE = 100e6
+# highest first frequency of the tail noise runs that still counts as the reference's static gain
+LOW_GAIN = 1e3
 
 CORE = "xcore"
 TAIL_NET = f"{CORE}.tail"
@@ -109,17 +111,6 @@ def classes(text):
         if ends and ends[0] != ends[1]:
             devices.append((path, kind, nets, set(ends)))
 
-    outputs = [(path, nets) for path, kind, nets, ends in devices
-               if netlist.MOSFET.match(kind) and ends == {TAIL_NET, "0"}]
-    if not outputs:
-        raise MeasureError(f"no MOSFET of the core runs from {TAIL_NET} to VSS, so the tail mirror is not found")
-    gates = {nets[1] for _, nets in outputs}
-    if REFERENCE_NET not in gates:
-        raise MeasureError(f"no mirror output of the tail is gated from {REFERENCE_NET}")
-    lines = gates - {REFERENCE_NET}
-    tail = [path for path, _ in outputs]
-    tail += [path for path, _, _, ends in devices if ends & lines and path not in tail]
-
     reference_nets = {REFERENCE_NET}
     growing = True
     while growing:
@@ -129,6 +120,17 @@ def classes(text):
                 added = ends - reference_nets - SUPPLIES
                 reference_nets |= added
                 growing = growing or bool(added)
+
+    outputs = [(path, nets) for path, kind, nets, ends in devices
+               if netlist.MOSFET.match(kind) and ends == {TAIL_NET, "0"}]
+    if not outputs:
+        raise MeasureError(f"no MOSFET of the core runs from {TAIL_NET} to VSS, so the tail mirror is not found")
+    gates = {nets[1] for _, nets in outputs}
+    if not gates & reference_nets:
+        raise MeasureError(f"no mirror output of the tail is gated from {REFERENCE_NET} or a line fed from it")
+    lines = gates - reference_nets
+    tail = [path for path, _ in outputs]
+    tail += [path for path, _, _, ends in devices if ends & lines and path not in tail]
     reference = [path for path, _, _, ends in devices if ends & reference_nets and path not in tail]
 
     gate = [path for path, kind, _, ends in devices if kind.startswith(KIT + "res_") and ends & VARACTOR_GATES]
@@ -294,19 +296,26 @@ def from_run(folder, cells, temp_k, white=WHITE, offset=OFFSET):
     f_core, f_tail = leeson.noise_factor(core_density, conductance, temp_k, tail_2f0)
     factor = f_core + f_tail
 
-    # mirror noise at the offset, referred to the reference pin, whose pushing the bench measures
-    # A reference step also moves VBN and NBIAS, which the tail side does not. The tail side stays
-    # well below the reference side, whose noise the diode's flicker sets, so one pushing serves both.
+    # mirror noise at the offset, as current into the tail node
+    # The pushing steps are slow, so they move the tail by the reference's low-frequency gain, which
+    # a filter on the mirror's gates does not reduce; the noise at the offset sees the filter. So the
+    # pushing per ampere of tail current is the pushing over the gain at the sweep's lowest frequency,
+    # which must lie below the filter's pole. A reference step also moves NBIAS, which the tail side
+    # does not. The tail side stays well below the reference side, whose noise the diode's flicker
+    # sets, so one pushing serves both.
     table, totals = read_noise(folder / "pn_tail_low.txt")
     reference_gain = measure.read_table(folder / "pn_reference_gain.txt", ["frequency", "inoise", "onoise"])
     if not np.allclose(reference_gain["frequency"], table["frequency"]):
         raise MeasureError("the two noise runs of the tail node do not share their frequencies")
+    if table["frequency"][0] > LOW_GAIN:
+        raise MeasureError(f"the tail noise runs start at {table['frequency'][0]:.4g} Hz, above {LOW_GAIN:g} Hz")
     to_tail = _gain(table) ** 2
     to_reference = (reference_gain["onoise"] / reference_gain["inoise"]) ** 2
     tail_noise = _at(table["frequency"], density(totals, parts["tail"]) / to_tail, offset)
-    mirror_gain = math.sqrt(_at(table["frequency"], to_reference / to_tail, offset))
+    mirror_gain = math.sqrt(float(to_reference[0] / to_tail[0]))
+    offset_gain = math.sqrt(_at(table["frequency"], to_reference / to_tail, offset))
     reference_paths = parts["reference"] + [REFERENCE_RESISTOR]
-    reference_noise = _at(table["frequency"], density(totals, reference_paths) / to_reference, offset)
+    reference_noise = _at(table["frequency"], density(totals, reference_paths) / to_tail, offset)
 
     # varactor gate bias and tune line, as the mean gate-to-channel voltage of the varactors
     table, totals = read_noise(folder / "pn_gate_low.txt")
@@ -325,8 +334,8 @@ def from_run(folder, cells, temp_k, white=WHITE, offset=OFFSET):
         "pn_leeson_1mhz_dbc": leeson.phase_noise(offset, f0, factor, ql, ps, fc, temp_k),
         "pn_tune_fm_1mhz_dbc": leeson.modulation_noise(offset, kvco, tune_noise),
         "pn_gate_fm_1mhz_dbc": leeson.modulation_noise(offset, kvco, gate_noise),
-        "pn_tail_pushing_1mhz_dbc": leeson.modulation_noise(offset, pushing, tail_noise / mirror_gain ** 2),
-        "pn_reference_pushing_1mhz_dbc": leeson.modulation_noise(offset, pushing, reference_noise),
+        "pn_tail_pushing_1mhz_dbc": leeson.modulation_noise(offset, pushing / mirror_gain, tail_noise),
+        "pn_reference_pushing_1mhz_dbc": leeson.modulation_noise(offset, pushing / mirror_gain, reference_noise),
         "pn_bias_pushing_1mhz_dbc": leeson.modulation_noise(offset, bias_pushing, bias_noise),
     }
     figures = {"pn_1mhz_dbc": leeson.combine(terms.values()), **terms}
@@ -346,6 +355,7 @@ def from_run(folder, cells, temp_k, white=WHITE, offset=OFFSET):
         "bias_pushing_mhz_v": bias_pushing / 1e6,
         "bias_noise_nv": math.sqrt(bias_noise) * 1e9,
         "mirror_gain": mirror_gain,
+        "mirror_gain_offset": offset_gain,
         "tune_noise_nv": math.sqrt(tune_noise) * 1e9,
         "gate_noise_nv": math.sqrt(gate_noise) * 1e9,
         "tail_noise_pa": math.sqrt(tail_noise) * 1e12,

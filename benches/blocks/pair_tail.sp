@@ -22,7 +22,7 @@ vt0 T0 0 0
 * the pair and its tail, with a probe in the tail
 xpair TANKP TANKN PAIRTAIL VBN GATEP GATEN VDD VSS vco_pair
 vtail PAIRTAIL TAIL 0
-xtail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS VDD VSS vco_tail
+xtail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS MIRROR VDD VSS vco_tail
 
 * differential probe in place of the coil: holds the tank's differential dc at zero
 vdiff TANKP TANKN dc 0 ac 1
