@@ -15,13 +15,22 @@ ikickagain xdut.tankn xdut.tankp pulse(0 21.3u 1 10p 10p 90p 1 1)
 
 .save v(xdut.tankp) v(xdut.tankn) i(vsupply)
 .save v(xdut.xcore.vbn) v(xdut.nbias) v(xdut.xbufferp.bias) v(xdut.xcore.pairgatep) v(xdut.xcore.vargatep)
-.save v(xdut.xcore.voff) v(xdut.xcore.von) v(xdividerp.input) v(xdut.xcore.tail)
+.save v(xdut.xcore.voff) v(xdut.xcore.von) v(xdividerp.input) v(xdut.xcore.tail) v(xdut.xcore.mirror)
 .control
 set wr_singlescale
 set wr_vecnames
 
-* a first edge at 5 ns from a long disable, then EN low for 30 ns and a second edge at 145 ns
+* the filtered mirror line's operating point with EN high, which the line must hold once the
+* start-up bypass has opened, about 80 to 110 ns after each edge
 let high = @vsupply[dc]
+alter venable dc = $&high
+op
+let line = v(xdut.xcore.mirror)
+wrdata startup_op.txt line
+destroy all
+alter venable dc = 0
+
+* a first edge at 5 ns from a long disable, then EN low for 30 ns and a second edge at 145 ns
 alter @venable[pwl] = [ 0 0 5n 0 5.1n $&high 115n $&high 115.1n 0 145n 0 145.1n $&high ]
 
 * bias alone: when the supply current reaches 90% of its settled value after each edge
@@ -51,6 +60,7 @@ let bank_off = v(xdut.xcore.voff)
 let bank_on = v(xdut.xcore.von)
 let divider_input = v(xdividerp.input)
 let tail = v(xdut.xcore.tail)
-wrdata startup.txt vtank vcommon vbn nbias buffer_bias pair_gate varactor_gate bank_off bank_on divider_input tail
+let mirror = v(xdut.xcore.mirror)
+wrdata startup.txt vtank vcommon vbn nbias buffer_bias pair_gate varactor_gate bank_off bank_on divider_input tail mirror
 .endc
 .end

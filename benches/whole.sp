@@ -13,6 +13,7 @@ xdut vdd 0 en iref vtune b4 b3 b2 b1 b0 t3 t2 t1 t0 outp outn dioptra_lc
 ikick xdut.tankn xdut.tankp pulse(0 10m 0.2n 20p 20p 100p)
 
 .save v(xdut.tankp) v(xdut.tankn) v(xdividerp.input) v(xdividern.input) v(outp) v(outn) v(ndivp) v(ndivn) i(vsupply)
+.save v(xdut.xcore.pairp) v(xdut.xcore.pairn) v(xdut.xcore.tail)
 .control
 tran 2p 30n 0 10p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
@@ -23,8 +24,11 @@ let outn = v(outn)
 let ndivp = v(ndivp)
 let ndivn = v(ndivn)
 let isupply = i(vsupply)
+let pairp = v(xdut.xcore.pairp)
+let pairn = v(xdut.xcore.pairn)
+let tail = v(xdut.xcore.tail)
 set wr_singlescale
 set wr_vecnames
-wrdata whole.txt vtank vdivp vdivn outp outn ndivp ndivn isupply
+wrdata whole.txt vtank vdivp vdivn outp outn ndivp ndivn isupply pairp pairn tail
 .endc
 .end

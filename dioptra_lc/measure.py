@@ -116,6 +116,17 @@ def amplitude(t, v, start, stop):
     return (v.max() - v.min()) / 2
 
 
+def least_channel_voltage(t, drains, source, start, stop):
+    """The least of each drain's voltage above the source over the window, and the lesser of those."""
+    if not drains:
+        raise MeasureError("no drain waveform given")
+    least = []
+    for drain in drains:
+        times, difference = _window(t, np.asarray(drain, dtype=float) - np.asarray(source, dtype=float), start, stop)
+        least.append(float(difference.min()))
+    return min(least)
+
+
 def settled(t, v, window=WINDOW, floor=FLOOR, tolerance=TOLERANCE):
     """Whether the final amplitude exceeds floor and moved less than tolerance between the last two windows.
 
@@ -163,6 +174,19 @@ def t90(t, v, edge, window=WINDOW, floor=FLOOR, tolerance=TOLERANCE):
     if len(reached) == 0:
         raise MeasureError("the amplitude never reached 90% of its final value after the edge")
     return times[reached[0]] - edge
+
+
+def settled_within(t, v, reference, start, stop, tolerance):
+    """Time after start from which v stays within a relative tolerance of reference up to stop."""
+    times, values = _window(t, v, start, stop)
+    if not (math.isfinite(reference) and reference != 0):
+        raise MeasureError(f"the reference {reference!r} must be finite and not zero")
+    outside = np.nonzero(np.abs(values / reference - 1) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(values) - 1:
+        raise MeasureError(f"still more than {tolerance:.3g} from {reference:.6g} at {stop:g} s")
+    return float(times[outside[-1] + 1] - start)
 
 
 def swings(t, v, low, high, start, stop):

@@ -48,7 +48,8 @@ def _show(figures):
 
 def whole(args):
     table = measure.read_table(_folder(args) / "whole.txt",
-                               ["time", "vtank", "vdivp", "vdivn", "outp", "outn", "ndivp", "ndivn", "isupply"])
+                               ["time", "vtank", "vdivp", "vdivn", "outp", "outn", "ndivp", "ndivn", "isupply",
+                                "pairp", "pairn", "tail"])
     t, vdd = table["time"], _vdd(args)
     freq, amp = measure.oscillation(t, table["vtank"], trapezoidal=True)
     end = t[-1]
@@ -70,12 +71,13 @@ def whole(args):
         "out_ratio": out_vpk / amp,
         "power_mw": abs(mean("isupply")) * vdd * 1e3,
         "div_toggles": measure.divider_toggles(t, table["ndivp"], table["ndivn"], vdd, freq),
+        "nmos_vds_min_v": measure.least_channel_voltage(t, [table["pairp"], table["pairn"]], table["tail"], start, end),
     }
     _show(figures)
 
 
 BIAS_NODES = ["vcommon", "vbn", "nbias", "buffer_bias", "pair_gate", "varactor_gate", "bank_off", "bank_on",
-              "divider_input", "tail"]
+              "divider_input", "tail", "mirror"]
 
 
 def startup(args):
@@ -95,6 +97,37 @@ def startup(args):
                 t, table[node], edge, stop, 1 / freq, tolerance=args.settle) * 1e9
     figures["t90_ns"] = max(figures["t90_first_ns"], figures["t90_reenable_ns"])
     figures["amp_vpk"] = amplitude["reenable"]
+
+    # the filtered line at the end of the run, some 20 to 50 ns after its bypass opened, against its
+    # operating point; its own relaxation takes microseconds, which the bias bench shows
+    line = float(measure.read_table(_folder(args) / "startup_op.txt", ["line"])["line"][0])
+    figures["mirror_error_mv"] = abs(float(table["mirror"][-1]) - line) * 1e3
+    _show(figures)
+
+
+def bias(args):
+    folder = _folder(args)
+    table = measure.read_table(folder / "bias_settle.txt", ["time", "itail", "line", "bypass"])
+    before, after = (measure.read_table(folder / f"bias_op_{code}.txt", ["itail", "line"]) for code in args.codes)
+    t, vdd = table["time"], _vdd(args)
+    if not args.edge < args.step < t[-1]:
+        raise MeasureError(f"the edge at {args.edge:g} s and the step at {args.step:g} s do not fit the run")
+
+    # the bypass opens when its gate falls through half the supply after the edge
+    falling = np.nonzero((t > args.edge) & (t < args.step) & (table["bypass"] < vdd / 2))[0]
+    if len(falling) == 0:
+        raise MeasureError("the filter bypass never opened after the enable edge")
+    release = t[falling[0]]
+    after_release = release + args.after
+    line_error = float(np.interp(after_release, t, table["line"])) - float(before["line"][0])
+
+    figures = {"bypass_ns": (release - args.edge) * 1e9, "line_release_mv": abs(line_error) * 1e3}
+    for name, start, stop, reference in (("en", args.edge, args.step, before), ("code", args.step, t[-1], after)):
+        for label, tolerance, scale in (("", 0.01, 1e9), ("_fine", 0.001, 1e6)):
+            unit = "ns" if scale == 1e9 else "us"
+            figures[f"settle_{name}{label}_{unit}"] = scale * measure.settled_within(
+                t, table["itail"], float(reference["itail"][0]), start, stop, tolerance)
+    figures["itail_ma"] = float(before["itail"][0]) * 1e3
     _show(figures)
 
 
@@ -155,7 +188,7 @@ def phase_noise(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["whole", "startup", "tuning", "phase_noise"])
+    parser.add_argument("bench", choices=["whole", "startup", "tuning", "phase_noise", "bias"])
     parser.add_argument("--dir")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
@@ -164,11 +197,14 @@ def main(argv=None):
     parser.add_argument("--again", type=float, default=145e-9, help="re-enable edge, s")
     parser.add_argument("--settle", type=float, default=0.01, help="bias settling tolerance, V")
     parser.add_argument("--window", type=float, default=WINDOW, help="settling window of the tuning bench, s")
+    parser.add_argument("--step", type=float, default=25e-6, help="tail code step of the bias bench, s")
+    parser.add_argument("--after", type=float, default=20e-9, help="time after the bypass opens for its line error, s")
+    parser.add_argument("--codes", type=int, nargs=2, default=(8, 7), help="tail codes before and after the step")
     parser.add_argument("--white", type=float, default=pn.WHITE, help="frequency of the white noise level, Hz")
     parser.add_argument("--netlist", help="cell netlist of the run (default: $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
     try:
-        {"whole": whole, "startup": startup, "tuning": tuning, "phase_noise": phase_noise}[args.bench](args)
+        {"whole": whole, "startup": startup, "tuning": tuning, "phase_noise": phase_noise, "bias": bias}[args.bench](args)
     except (MeasureError, leeson.EstimateError) as error:
         print(f"no figures: {error}", file=sys.stderr)
         return 1

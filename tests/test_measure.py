@@ -305,3 +305,38 @@ def test_time_going_back_is_still_refused_after_collapsing_repeats():
     table = measure.collapse_repeats({"time": np.array([0.0, 2.0, 1.0, 3.0]), "v": np.zeros(4)})
     with pytest.raises(MeasureError, match="rise strictly"):
         measure.amplitude(table["time"], table["v"], 0.0, 3.0)
+
+
+def test_least_channel_voltage_of_two_drains_in_antiphase():
+    # drains at 0.7 V +- 0.36 V in antiphase over a tail at 0.3 V +- 0.02 V at 2 f0: at each drain's
+    # trough the tail sits at its crest, so the least is 0.7 - 0.36 - 0.3 - 0.02 = 0.02 V
+    t = np.linspace(0, 10e-9, 40001)
+    phase = 2 * math.pi * F0 * t
+    drain_p = 0.7 + 0.36 * np.sin(phase)
+    drain_n = 0.7 - 0.36 * np.sin(phase)
+    tail = 0.3 - 0.02 * np.cos(2 * phase)
+    assert measure.least_channel_voltage(t, [drain_p, drain_n], tail, 2e-9, 10e-9) == pytest.approx(0.02, abs=1e-4)
+
+
+def test_least_channel_voltage_takes_the_worse_drain_in_either_order():
+    t = np.linspace(0, 10e-9, 20001)
+    high = 0.9 + 0.1 * np.sin(2 * math.pi * F0 * t)
+    low = 0.6 + 0.1 * np.sin(2 * math.pi * F0 * t)
+    tail = np.full_like(t, 0.3)
+    assert measure.least_channel_voltage(t, [high, low], tail, 0, 10e-9) == pytest.approx(0.2, abs=1e-4)
+    assert measure.least_channel_voltage(t, [low, high], tail, 0, 10e-9) == pytest.approx(0.2, abs=1e-4)
+    # a drain below its source reads negative, not zero
+    assert measure.least_channel_voltage(t, [tail - 0.05], tail, 0, 10e-9) == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_least_channel_voltage_refuses_bad_input():
+    t = np.linspace(0, 10e-9, 2001)
+    tail = np.full_like(t, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.least_channel_voltage(t, [], tail, 0, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.least_channel_voltage(t, [tail + 0.1], tail, 0, 20e-9)
+    broken = tail + 0.1
+    broken[5] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.least_channel_voltage(t, [broken], tail, 0, 10e-9)
