@@ -15,6 +15,12 @@ iprobe 0 xcore.tail dc 0 ac 0
 iprobe_reference 0 iref dc 0 ac 0
 iprobe_bias 0 xcore.vbn dc 0 ac 0
 
+* mean gate voltage of the nmos pair, which the bias pushing moves as VBN does
+* The gate resistors' noise reaches it but not VBN, and only its common part moves the frequency
+* to first order: a differential offset of the gates moves it by its square.
+epair_half pair_half 0 xcore.pairgatep 0 0.5
+epair_mean pair_mean pair_half xcore.pairgaten 0 0.5
+
 * mean gate-to-channel voltage of the two varactors
 * It moves the frequency exactly as VTUNE does with the opposite sign, so its noise times Kvco is FM.
 egate_half gate_half 0 xcore.vargatep vtune 0.5
@@ -115,7 +121,7 @@ setplot noise1
 wrdata pn_gate_low.txt all
 destroy all
 alter @iprobe_bias[acmag] = 1
-noise v(xcore.vbn) iprobe_bias dec 10 100k 10meg 1
+noise v(pair_mean) iprobe_bias dec 10 100k 10meg 1
 setplot noise1
 wrdata pn_bias_low.txt all
 destroy all

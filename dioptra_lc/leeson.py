@@ -118,3 +118,32 @@ def flicker_corner(frequency, density, white):
     low, high = last - 1, last
     share = (math.log(2 * white) - math.log(density[low])) / (math.log(density[high]) - math.log(density[low]))
     return float(math.exp(math.log(frequency[low]) + share * (math.log(frequency[high]) - math.log(frequency[low]))))
+
+
+def flicker_corner_fit(frequency, density, low, high, worst=0.25):
+    """fc = K / W of the fit S = W + K / f to the noise density between low and high, in Hz.
+
+    The band must lie below any corner where the white level itself falls, such as that of a bias
+    network's thermal noise behind a coupling capacitor, because a level read above such a corner
+    would count that white noise as flicker noise. The fit weighs each point by its own level.
+    """
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or len(frequency) < 2:
+        raise EstimateError("the noise spectrum needs two or more points of frequency and density")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(np.diff(frequency) > 0)):
+        raise EstimateError("the noise spectrum must be positive, finite and in rising frequency")
+    _positive(low=low, high=high)
+    inside = (frequency >= low) & (frequency <= high)
+    if low >= high or inside.sum() < 4:
+        raise EstimateError(f"the fit from {low:g} to {high:g} Hz needs four or more points of the spectrum")
+    f, s = frequency[inside], density[inside]
+    design = np.column_stack([1 / s, 1 / (f * s)])
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones_like(s), rcond=None)
+    if white <= 0:
+        raise EstimateError(f"the spectrum from {low:g} to {high:g} Hz has no white level to fit")
+    flicker = max(flicker, 0.0)
+    error = np.max(np.abs((white + flicker / f) / s - 1))
+    if error > worst:
+        raise EstimateError(f"the spectrum from {low:g} to {high:g} Hz is not a white level plus a 1/f part "
+                            f"(worst point {100 * error:.0f}% off the fit)")
+    return float(flicker / white)

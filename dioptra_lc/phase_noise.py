@@ -23,6 +23,9 @@ OFFSET = 1e6
 WHITE = 100e6
 # highest first frequency of the tail noise runs that still counts as the reference's static gain
 LOW_GAIN = 1e3
+# band of the flicker fit, below the pair gates' coupling corner near 19 MHz, under which the gate
+# resistors' thermal noise makes a white shelf that a differential offset cannot turn into phase noise
+FLICKER_BAND = (1e3, 1e6)
 
 CORE = "xcore"
 TAIL_NET = f"{CORE}.tail"
@@ -286,8 +289,9 @@ def from_run(folder, cells, temp_k, white=WHITE, offset=OFFSET):
     ends = [float(np.interp(f0, diff[scale][0], diff[scale][1] ** 2)) for scale in (low, high)]
     core_density = ends[0] + share * (ends[1] - ends[0])
     spectrum_frequency, spectrum = diff[low if share < 0.5 else high]
-    fc = leeson.flicker_corner(spectrum_frequency, spectrum ** 2,
-                               float(np.interp(white, spectrum_frequency, spectrum ** 2)))
+    fc = leeson.flicker_corner_fit(spectrum_frequency, spectrum ** 2, *FLICKER_BAND)
+    fc_white = leeson.flicker_corner(spectrum_frequency, spectrum ** 2,
+                                     float(np.interp(white, spectrum_frequency, spectrum ** 2)))
 
     # the tail's own noise near 2 f0 at full bias, as a current into the tail node
     table, totals = read_noise(folder / "pn_tail_2f0.txt")
@@ -322,7 +326,7 @@ def from_run(folder, cells, temp_k, white=WHITE, offset=OFFSET):
     gate_noise = _at(table["frequency"], density(totals, parts["gate"]), offset)
     tune_noise = _at(table["frequency"], density(totals, [TUNE_RESISTOR]), offset)
 
-    # the pair's gate bias, pushing through VBN
+    # the pair's gate bias at the mean of its two gates, pushing as VBN does
     table, totals = read_noise(folder / "pn_bias_low.txt")
     bias_noise = _at(table["frequency"], density(totals, parts["bias"]), offset)
 
@@ -349,6 +353,7 @@ def from_run(folder, cells, temp_k, white=WHITE, offset=OFFSET):
         "f_core": f_core,
         "f_tail": f_tail,
         "fc_khz": fc / 1e3,
+        "fc_100mhz_khz": fc_white / 1e3,
         "balance_scale": balance,
         "kvco_mhz_v": abs(kvco) / 1e6,
         "pushing_mhz_ma": pushing / 1e9,

@@ -59,29 +59,39 @@ def startup():
     figure.savefig(OUT / "startup.png")
 
 
+TERMS = {"pn_1mhz_dbc": "total", "pn_leeson_1mhz_dbc": "Leeson (tank, core, tail at 2 f0)",
+         "pn_tune_fm_1mhz_dbc": "tune line through Kvco", "pn_gate_fm_1mhz_dbc": "varactor gate bias through Kvco",
+         "pn_tail_pushing_1mhz_dbc": "tail devices through pushing",
+         "pn_reference_pushing_1mhz_dbc": "reference through pushing",
+         "pn_bias_pushing_1mhz_dbc": "pair gate bias through pushing"}
+TEMPS = {"tt": 27, "slow_cold": -40, "fast_hot": 85}
+
+
 def noise():
-    """Phase noise against offset at typical, each term of the estimate and the total."""
-    folder = RUN / "phase_noise" / "tt"
+    """Phase noise against offset at typical and at the worst corner, each term of the estimate and the total."""
     offsets = np.geomspace(1.2e5, 9e6, 25)
-    terms = {}
-    for offset in offsets:
-        figures, source = phase_noise.from_run(folder, folder / "cells.spice", 27 + 273.15, offset=offset)
-        for name, value in figures.items():
-            if name.startswith("pn_") and name.endswith("_dbc"):
-                terms.setdefault(name, []).append(value)
-    labels = {"pn_1mhz_dbc": "total", "pn_leeson_1mhz_dbc": "Leeson (tank, core, tail at 2 f0)",
-              "pn_tune_fm_1mhz_dbc": "tune line through Kvco", "pn_gate_fm_1mhz_dbc": "varactor gate bias through Kvco",
-              "pn_tail_pushing_1mhz_dbc": "tail devices through pushing",
-              "pn_reference_pushing_1mhz_dbc": "reference and bias through pushing"}
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for name, label in labels.items():
-        axes.semilogx(offsets, terms[name], linewidth=2 if name == "pn_1mhz_dbc" else 1, label=label)
-    axes.plot([1e6], [-108], "kv", label="limit at 1 MHz")
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title(f"Phase noise at tt, mid codes (Leeson estimate, {source})", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
+    curves, sources, totals = {}, {}, {}
+    for corner, temp in TEMPS.items():
+        folder = RUN / "phase_noise" / corner
+        terms = {}
+        for offset in offsets:
+            figures, sources[corner] = phase_noise.from_run(folder, folder / "cells.spice", temp + 273.15, offset=offset)
+            for name in TERMS:
+                terms.setdefault(name, []).append(figures[name])
+        curves[corner] = terms
+        totals[corner] = float(np.interp(1e6, offsets, terms["pn_1mhz_dbc"]))
+    worst = max((corner for corner in TEMPS if corner != "tt"), key=lambda corner: totals[corner])
+    figure, panels = plt.subplots(1, 2, figsize=(9, 3.8), dpi=100, sharey=True)
+    for axes, corner in zip(panels, ("tt", worst)):
+        for name, label in TERMS.items():
+            axes.semilogx(offsets, curves[corner][name], linewidth=2 if name == "pn_1mhz_dbc" else 1, label=label)
+        axes.plot([1e6], [-108], "kv", label="limit at 1 MHz")
+        axes.set_xlabel("offset (Hz)")
+        axes.set_title(f"{corner}: {totals[corner]:.1f} dBc/Hz at 1 MHz", fontsize=9)
+        axes.grid(True, which="both", linewidth=0.3)
+    panels[0].set_ylabel("L (dBc/Hz)")
+    panels[1].legend(fontsize=6.5)
+    figure.suptitle(f"Phase noise at mid codes, Leeson estimate with FM terms, {sources['tt']}", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "phase_noise.png")
 

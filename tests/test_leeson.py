@@ -182,7 +182,29 @@ def test_noise_classes_of_the_schematic_core():
     assert {f"xcore.xtail.{name}" for name in ("xfixed", "xleg0", "xleg1", "xleg2", "xleg3")} <= set(parts["tail"])
     assert {"xcore.xtail.xdiode", "xcore.xtail.xdrop"} <= set(parts["reference"])
     assert sorted(parts["gate"]) == ["xcore.xvaractor.xbiasn", "xcore.xvaractor.xbiasp"]
-    assert {f"xcore.xtail.{name}" for name in ("xref1", "xref4", "xrepd", "xrepo", "xrepl", "xreps1", "xreps4")} <= set(parts["bias"])
+    assert {"xcore.xtail.xfilter", "xcore.xtail.xbypassn", "xcore.xtail.xbypassp"} <= set(parts["reference"])
+    assert {f"xcore.xtail.{name}" for name in ("xvbnon", "xvbnhigh", "xvbnlow", "xboost")} <= set(parts["bias"])
+    assert "xcore.xtail.xfixed" not in parts["reference"]
+
+
+# the same core with its fixed units on a filtered line and VBN from a supply divider
+FILTERED_CORE = (FLAT_CORE
+                 .replace("X4 tail IREF VSS VSS", "X4 tail xtail_mirror VSS VSS")
+                 .replace("X40 xtail_repp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+                          "X40 IREF xtail_mirror VSS sky130_fd_pr__res_high_po_0p35 l=1288")
+                 .replace("X41 VDD xtail_repp vbn VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 m=2",
+                          "X41 VDD vbn VSS sky130_fd_pr__res_high_po_0p35 l=3.9")
+                 .replace("X42 vbn vbn xtail_reps VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15",
+                          "X42 vbn VSS VSS sky130_fd_pr__res_high_po_0p35 l=5.1")
+                 .replace("X43 xtail_reps vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5\n", ""))
+
+
+def test_noise_classes_of_a_filtered_mirror_and_a_divider_bias():
+    parts = phase_noise.classes(FILTERED_CORE)
+    # the fixed units are tail devices gated from the filtered line; the filter belongs to the reference
+    assert sorted(parts["tail"]) == ["xcore.x12", "xcore.x4", "xcore.x9"]
+    assert sorted(parts["reference"]) == ["xcore.x15", "xcore.x16", "xcore.x40"]
+    assert sorted(parts["bias"]) == ["xcore.x41", "xcore.x42", "xcore.x44"]
 
 
 def test_a_core_without_its_tail_fails():
@@ -210,3 +232,47 @@ def test_device_noise_is_summed_once_per_element(tmp_path):
     path.write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in row[:-1] + [5.0]) + "\n")
     with pytest.raises(MeasureError, match="add up"):
         phase_noise.read_noise(path)
+
+
+def shelf_spectrum(frequency, white=1e-20, corner=1e4, shelf=4.0, pole=19e6):
+    """White noise with a 1/f part of the given corner, and a thermal shelf of shelf times the white
+    level that a first-order pole removes, as behind a coupling capacitor."""
+    return white * (1 + corner / frequency) + shelf * white / (1 + (frequency / pole) ** 2)
+
+
+def test_flicker_fit_known_answer():
+    frequency = np.logspace(3, 10, 71)
+    density = 2e-21 * (1 + 2.5e4 / frequency)
+    assert leeson.flicker_corner_fit(frequency, density, 1e3, 1e6) == pytest.approx(2.5e4, rel=1e-6)
+
+
+def test_flicker_fit_reads_a_thermal_shelf_as_white():
+    # the shelf holds five times the white level below 19 MHz, so the 1/f part meets it at a fifth of
+    # the corner: 2 kHz; read against the level at 100 MHz, twice the white level lies near 30 MHz
+    frequency = np.logspace(3, 10, 71)
+    density = shelf_spectrum(frequency)
+    assert leeson.flicker_corner_fit(frequency, density, 1e3, 1e6) == pytest.approx(2e3, rel=0.02)
+    level = float(np.interp(1e8, frequency, density))
+    assert leeson.flicker_corner(frequency, density, level) > 1e7
+
+
+def test_flicker_fit_without_flicker_is_zero_and_order_matters_not():
+    frequency = np.logspace(3, 7, 41)
+    assert leeson.flicker_corner_fit(frequency, np.full_like(frequency, 3e-21), 1e3, 1e6) == pytest.approx(0, abs=1e-6)
+    low = leeson.flicker_corner_fit(frequency, 1e-21 * (1 + 1e4 / frequency), 1e3, 1e6)
+    high = leeson.flicker_corner_fit(frequency, 1e-21 * (1 + 4e4 / frequency), 1e3, 1e6)
+    assert high / low == pytest.approx(4, rel=1e-6)
+
+
+def test_flicker_fit_refuses_what_it_cannot_fit():
+    frequency = np.logspace(3, 7, 41)
+    with pytest.raises(EstimateError):
+        leeson.flicker_corner_fit(frequency, 1e-21 * (1 + 1e4 / frequency), 1e6, 1e3)
+    with pytest.raises(EstimateError):
+        leeson.flicker_corner_fit(frequency[::-1], 1e-21 * (1 + 1e4 / frequency[::-1]), 1e3, 1e6)
+    with pytest.raises(EstimateError):
+        leeson.flicker_corner_fit(frequency, -1e-21 * np.ones_like(frequency), 1e3, 1e6)
+    # a resonance inside the band is neither white nor 1/f
+    peaked = 1e-21 * (1 + 1e4 / frequency) * (1 + 30 / (1 + ((frequency - 1e5) / 1e4) ** 2))
+    with pytest.raises(EstimateError):
+        leeson.flicker_corner_fit(frequency, peaked, 1e3, 1e6)
