@@ -18,7 +18,7 @@ xfixedn TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 * tank spine, a met5 rail 76 um wide a side from the coil terminals past each block's tap
 * the lengths are those that layout/vco_core.py draws between tap pads
 rspinep1 TANKP PAIRP sky130_fd_pr__res_generic_m5 w=76 l=28.09
-rspinep2 PAIRP BANKP1 sky130_fd_pr__res_generic_m5 w=76 l=75.9
+rspinep2 PAIRP BANKP1 sky130_fd_pr__res_generic_m5 w=76 l=94.9
 rspinep3 BANKP1 BANKP2 sky130_fd_pr__res_generic_m5 w=76 l=19
 rspinep4 BANKP2 BANKP3 sky130_fd_pr__res_generic_m5 w=76 l=19
 rspinep5 BANKP3 BANKP4 sky130_fd_pr__res_generic_m5 w=76 l=19
@@ -27,7 +27,7 @@ rspinep7 BANKP5 BANKP6 sky130_fd_pr__res_generic_m5 w=76 l=19
 rspinep8 BANKP6 BANKP7 sky130_fd_pr__res_generic_m5 w=76 l=19
 rspinep9 BANKP7 BANKP8 sky130_fd_pr__res_generic_m5 w=76 l=15.5
 rspinen1 TANKN PAIRN sky130_fd_pr__res_generic_m5 w=76 l=28.09
-rspinen2 PAIRN BANKN1 sky130_fd_pr__res_generic_m5 w=76 l=75.9
+rspinen2 PAIRN BANKN1 sky130_fd_pr__res_generic_m5 w=76 l=94.9
 rspinen3 BANKN1 BANKN2 sky130_fd_pr__res_generic_m5 w=76 l=19
 rspinen4 BANKN2 BANKN3 sky130_fd_pr__res_generic_m5 w=76 l=19
 rspinen5 BANKN3 BANKN4 sky130_fd_pr__res_generic_m5 w=76 l=19

@@ -1,6 +1,11 @@
 """vco_tail of circuits/vco_tail.spice drawn with gdstk, about the differential axis x = 0, in um.
 
     python3 -m layout.tail build/gds/vco_tail.gds
+
+The lower part holds the trim channels at the left, the mirror array on the axis under the tail
+filter, and the enable, bypass, boost and bias devices at the right, between the VSS and VDD rails.
+Above the VDD rail lie the mirror gate filter (xfilter at the left, xcfilter on the axis) under a
+sheet of met2 at VSS, and at the right the two delay MIMs, each over its own delay line.
 """
 
 
@@ -10,7 +15,7 @@ from layout import devices as d
 
 NAME = "vco_tail"
 EDGE = 84.0
-HEIGHT = 36.5
+HEIGHT = 55.5
 VSS_RAIL = (0.0, 1.2)
 VDD_RAIL = (25.5, 26.7)
 
@@ -20,22 +25,27 @@ UNIT_W, UNIT_L = 4.0, 0.5
 PITCH = d.SD + UNIT_L
 ROWS_Y = (1.95, 10.3, 18.65)
 PATTERN = (
-    "X  L2 F  L3 F  L3 F  L3 B  L1 L2 F  X  L0 L3 D  L2 L3 F",
-    "L3 L1 B  X  F  L3 F  L2 L3 D  L3 L2 F  L3 F  F  B  L1 L3",
-    "F  L3 L2 D  L3 L0 F  F  L2 L1 B  L3 X  L3 F  L3 F  L2 X",
+    "X  L2 F  L3 F  L3 F  L3 X  L1 L2 F  X  L0 L3 D  L2 L3 F",
+    "L3 L1 X  X  F  L3 F  L2 L3 D  L3 L2 F  L3 F  F  X  L1 L3",
+    "F  L3 L2 D  L3 L0 F  F  L2 L1 X  L3 X  L3 F  L3 F  L2 X",
 )
-UNITS = {"D": ("DIODE", "IREF"), "F": ("TAIL", "IREF"), "B": ("BOOST", "IREF"), "L0": ("TAIL", "GATE0"),
-         "L1": ("TAIL", "GATE1"), "L2": ("TAIL", "GATE2"), "L3": ("TAIL", "GATE3"), "X": ("VSS", "VSS")}
-LEVELS = {"IREF": 0, "GATE3": 1, "GATE2": 2, "GATE1": 3, "GATE0": 4}
+UNITS = {"D": ("DIODE", "IREF"), "F": ("TAIL", "MIRROR"), "L0": ("TAIL", "GATE0"), "L1": ("TAIL", "GATE1"),
+         "L2": ("TAIL", "GATE2"), "L3": ("TAIL", "GATE3"), "X": ("VSS", "VSS")}
+# the diode units take their heads below the row, so that IREF and MIRROR each have a bar of their own
+LEVELS = {"MIRROR": 0, "GATE3": 1, "GATE2": 2, "GATE1": 3, "GATE0": 4}
 RAIL_BELOW = (1.75, 0.75)        # a row's rail, below its diffusion
-BANDS = {"DIODE": (0.25, 0.95), "BOOST": (1.25, 1.95), "TAIL": (2.25, 3.75)}
+BANDS = {"DIODE": (0.25, 0.95), "TAIL": (2.25, 3.75)}
 
 # columns beside the array
 TAIL_COLUMN = (17.6, 19.6)       # |x|, on met3
 GATE_COLUMNS = {"IREF": -20.3, "GATE3": -21.1, "GATE2": -21.9, "GATE1": -22.7, "GATE0": -23.5}
 DIODE_COLUMN = (20.2, 21.0)
-BOOST_COLUMN = (21.6, 22.4)
+MIRROR_COLUMN = (21.6, 22.4)
 VSS_COLUMNS = ((-25.3, -24.5), (23.0, 23.8))
+IREF_RISER = 24.4
+IREF_HOP = (22.7, IREF_RISER)    # row 0's IREF run steps down to met1 over the VSS column
+MIRROR_LOW = 3.0
+STRAP_VIA = 18.5                 # the left VSS column's via2 up to the sheet's strap
 
 # small devices: nmos tops and pmos bottoms, met3 tracks between them
 NMOS_TOP = 7.0
@@ -50,33 +60,40 @@ LEFT_TRACKS = {"IREF": 0, "T3": 1, "T2": 2, "T1": 3, "T0": 4, "GATE3": 5, "GATE2
 NWELL_LEFT = (-83.6, -44.0)
 
 # right side
-RIGHT_TRACKS = {"BOOST": 0, "REPP": 1, "ENSLOW": 5, "IREF": 7}
-RIGHT_COLUMNS = {"IREF_ARRAY": 24.4, "REPP_REPLICA": 26.2, "VBN": 37.4, "BOOST": 43.3, "REPP": 45.4,
-                 "BOOSTON": 47.9, "ENSLOW": 48.7, "EN": 50.9, "ENB": 53.0, "IREF": 55.3, "REPP_OFF": 55.9,
-                 "IREF_STACK": 58.3}
-REPLICA_X = 27.0
-NWELL_RIGHT = (26.3, 58.0)
-XDLY = (40.0, 28.5, 5)           # body start, lowest segment, segments
-EN_Y = 35.8
-CDLY = 18.0
-CDLY_X = 64.5
-CNB_X = 71.3
+RIGHT_TRACKS = {"IREF": 0, "BYPASS": 1, "VBN": 2, "BOOSTOFF": 3, "NBIAS": 8}
+NWELL_RIGHT = (24.7, 72.6)
+ENSLOW_X = 32.9                  # the ENSLOW and ENBOOST lines, up to their MIMs' plates
+BYPASSP_ENSLOW = 24.9
+ENBOOST_X = 68.1
+EN_X = 37.4                      # EN and VBN cross the VDD rail on met1 under its met2
+VBN_X = 38.745
+MIRROR_X = -8.0                  # MIRROR up from the array to xcfilter
+# IREF and MIRROR cross the rail on met2 under its met1, because the array's gate bars run just below it
+CROSSINGS = {"m1": (EN_X, VBN_X), "m2": (GATE_COLUMNS["IREF"], MIRROR_X)}
+COVER = (21.4, 23.7)             # met3 at VSS over the MIRROR column
+VBNTOP_BAND = (21.0, 22.0)
+ENSLOW_VIA = 17.6                # the via2 of each slow line onto its MIM's plate reach
 
-# replica stacks: xreps between the small devices and xdrop, xref in the row beside the buffer bias
-XREPS_Y = 8.8
-XREPS_STRIPS = ("REPS", "REPS1", "REPS2", "REPS3", "VSS", "REPS3", "REPS2", "REPS1", "REPS")
-XREPS_BANDS = {"REPS": 0.135, "REPS1": 0.595, "REPS2": 1.055, "REPS3": 1.515}
-XREPS_STUB = (8.1, 8.6)
-XREF_X = 57.7
-XREF_STRIPS = ("VSS", "REF3", "REF2", "REF1", "REPP", "REF1", "REF2", "REF3") * 2 + ("VSS",)
-XREF_BANDS = {"REF3": 0.3, "REF2": 1.15, "REF1": 2.0, "REPP": 2.85}
-
-# tail filter over the array, the tail bus above it, and VBN along the top edge
+# tail filter over the array, the tail bus above it
 CTAIL = 32.0
 CTAIL_Y = 0.6
 TAIL_BUS = (34.0, 35.0)
-VBN_STRIP = (35.45, HEIGHT)
+
+# upper band
+VBN_RUN = 27.2                   # VBN along the band on met2, to its riser on the axis
 VBN_RISER = (3.0, 4.0)
+VBN_STACK = 35.45
+EN_RUN = 27.9
+CDLY, CDLYB = 26.0, 14.0
+# both MIMs lie above the n-well and beside xcfilter, so that no capm edge crosses a well or diffusion
+CDLY_X, CDLYB_X, MIM_Y = 31.5, 66.5, 27.2
+DELAY_Y = 28.6
+XDLY_X, XDLYB_X = 37.6, 66.4     # body starts: xdly's far end and xdlyb's near end lie beyond their MIMs
+CFILTER_Y = 37.8
+FILTER = (1288.0, 28, 0.5)       # length, segments, space between bodies
+FILTER_END = -34.1               # body ends next to xcfilter; the bodies run to the left
+FILTER_Y = 27.6
+SHEET_LOW = 27.05
 
 
 def point_via(cell, x, y, bottom, top, half=0.25):
@@ -165,23 +182,65 @@ def pmos(cell, kind, x, w, l, strips, gate, level):
     return found
 
 
+def gaps(layer="m1"):
+    """The x ranges where the VDD rail has no metal on layer, for the lines that cross it there."""
+    found = []
+    for x in sorted(CROSSINGS[layer]):
+        if found and x - 0.5 <= found[-1][1] + 0.6:
+            found[-1] = (found[-1][0], x + 0.5)
+        else:
+            found.append((x - 0.5, x + 0.5))
+    return found
+
+
+def outside_gaps(x0, x1, layer="m1"):
+    """The pieces of x0..x1 that miss the rail's gaps on layer."""
+    pieces, start = [], x0
+    for g0, g1 in gaps(layer):
+        if g1 <= start or g0 >= x1:
+            continue
+        if g0 > start:
+            pieces.append((start, g0))
+        start = max(start, g1)
+    if start < x1:
+        pieces.append((start, x1))
+    return pieces
+
+
+def crossing(cell, x, y1):
+    """A line up through a gap of the VDD rail on met1, from a via1 below the rail to y1."""
+    via1(cell, x, VDD_RAIL[0] - 0.4)
+    d.rect(cell, "m1", x - 0.15, VDD_RAIL[0] - 0.56, x + 0.15, y1 + 0.16)
+
+
+def mirrored_res(cell, end, y, w, l, segments, space):
+    """res_high_po drawn by devices.res_high_po and turned over, so that its bodies run to the left
+    from x = end and both contact ends of an even count lie at the right."""
+    scratch = gdstk.Cell("scratch")
+    ends = d.res_high_po(scratch, 0.0, y, w, l, segments=segments, space=space, horizontal=True)
+    for polygon in scratch.polygons:
+        polygon.mirror((0, 0), (0, 1))
+        polygon.translate(end, 0)
+        cell.add(polygon)
+    return {name: (d.snap(end - box[2]), box[1], d.snap(end - box[0]), box[3]) for name, box in ends.items()}
+
+
 def mirror(cell):
-    """The mirror array with its bands, columns and row rails; returns the nets' ends on the right."""
+    """The mirror array with its bands, columns and row rails."""
     rows = []
     for line, y in zip(PATTERN, ROWS_Y):
         strips, gates = ["VSS"] * 3, [("VSS", -1, 0)] * 2
         for unit in line.split():
             drain, gate = UNITS[unit]
             strips += [drain, "VSS"]
-            gates += [(gate, -1, 0) if gate == "VSS" else (gate, +1, LEVELS[gate])] * 2
+            gates += [(gate, -1, 0) if gate in ("VSS", "IREF") else (gate, +1, LEVELS[gate])] * 2
         strips += ["VSS"] * 2
         gates += [("VSS", -1, 0)] * 2
         x0 = -(len(line.split()) + 2) * PITCH - d.SD / 2
         rows.append(d.mosfet(cell, "nfet_01v8", x0, y, UNIT_W, UNIT_L, strips, gates))
 
-    columns = {"TAIL": [(-TAIL_COLUMN[1], -TAIL_COLUMN[0]), TAIL_COLUMN], "DIODE": [DIODE_COLUMN],
-               "BOOST": [BOOST_COLUMN]}
-    ends = {}
+    columns = {"TAIL": [(-TAIL_COLUMN[1], -TAIL_COLUMN[0]), TAIL_COLUMN], "DIODE": [DIODE_COLUMN]}
+    iref = []
     for r, (row, y) in enumerate(zip(rows, ROWS_Y)):
         # sources down to the row's rail and its substrate tap
         rail = (y - RAIL_BELOW[0], y - RAIL_BELOW[1])
@@ -190,40 +249,55 @@ def mirror(cell):
             d.rect(cell, "m1", VSS_COLUMNS[0][0], rail[0], VSS_COLUMNS[1][1], rail[1])
             d.tap(cell, "p", (-16.5, rail[0] + 0.15, 16.5, rail[1] - 0.15))
 
-        # drain bands, tail out at both sides and the others at the right
+        # drain bands, tail out at both sides and the diode's at the right
         for net, (b0, b1) in BANDS.items():
             x0, x1 = (-TAIL_COLUMN[1], TAIL_COLUMN[1]) if net == "TAIL" else (None, columns[net][0][1])
             band(cell, row["strips"], net, y + b0, y + b1, x0, x1)
             for c0, c1 in columns[net]:
                 d.cut_array(cell, "via2", (c0 + 0.085, y + b0 + 0.085, c1 - 0.085, y + b1 - 0.085), 0.2, 0.2)
 
-        # gate bars out to their columns on the left
+        # trim gate bars out to their columns on the left, MIRROR to its column on the right
         for (net, _, _), bar in row["bars"].items():
-            cx = GATE_COLUMNS[net]
-            d.rect(cell, "m1", cx - 0.2, bar[1], bar[0] + 0.2, bar[3])
+            if net == "IREF":
+                continue
+            if net == "MIRROR":
+                cx = sum(MIRROR_COLUMN) / 2
+                d.rect(cell, "m1", bar[2] - 0.2, bar[1], cx + 0.2, bar[3])
+            else:
+                cx = GATE_COLUMNS[net]
+                d.rect(cell, "m1", cx - 0.2, bar[1], bar[0] + 0.2, bar[3])
             d.rect(cell, "m1", cx - 0.2, mid(bar) - 0.16, cx + 0.2, mid(bar) + 0.16)
             d.cut_array(cell, "via1", (cx - 0.1, bar[1] - 0.05, cx + 0.1, bar[3] + 0.05), 0.15, 0.17)
-        if r == 0:
-            ends["IREF"] = row["bars"][("IREF", 1, 0)]
+
+        # the diode's bar below the row, out to the IREF column on met2
+        bar = row["bars"][("IREF", -1, 0)]
+        x, y_bar = centre(bar), mid(bar)
+        via1(cell, x, y_bar)
+        reach = IREF_HOP[0] if r == 0 else x
+        d.rect(cell, "m2", GATE_COLUMNS["IREF"] - 0.2, y_bar - 0.16, reach + 0.16, y_bar + 0.16)
+        iref.append(y_bar)
 
     for net, cx in GATE_COLUMNS.items():
-        ys = [mid(bar) for row in rows for (name, _, _), bar in row["bars"].items() if name == net]
-        d.rect(cell, "m2", cx - 0.2, min(ys) - 0.2, cx + 0.2, max(ys) + 0.2)
+        ys = iref if net == "IREF" else [mid(bar) for row in rows for (name, _, _), bar in row["bars"].items()
+                                          if name == net]
+        top = VDD_RAIL[0] - 0.4 if net == "IREF" else max(ys)
+        d.rect(cell, "m2", cx - 0.2, min(ys) - 0.2, cx + 0.2, top + 0.2)
+    mirrors = [mid(row["bars"][("MIRROR", 1, 0)]) for row in rows]
+    d.rect(cell, "m2", MIRROR_COLUMN[0], MIRROR_LOW, MIRROR_COLUMN[1], max(mirrors) + 0.2)
 
-    # tail straps up to the bus, diode and boost columns over the three rows
+    # tail straps up to the bus, the diode column over the three rows
     for x0, x1 in columns["TAIL"]:
         d.rect(cell, "m3", x0, ROWS_Y[0] + BANDS["TAIL"][0], x1, TAIL_BUS[1])
-    for net in ("DIODE", "BOOST"):
-        x0, x1 = columns[net][0]
-        d.rect(cell, "m3", x0, ROWS_Y[0] + BANDS[net][0], x1, ROWS_Y[-1] + BANDS[net][1])
+    d.rect(cell, "m3", DIODE_COLUMN[0], ROWS_Y[0] + BANDS["DIODE"][0], DIODE_COLUMN[1], ROWS_Y[-1] + BANDS["DIODE"][1])
 
-    # row rails to the main rail
+    # row rails to the main rail; the left column goes on up to the sheet's strap
     for x0, x1 in VSS_COLUMNS:
-        d.rect(cell, "m2", x0, VSS_RAIL[0], x1, ROWS_Y[-1] - RAIL_BELOW[1])
+        top = STRAP_VIA + 0.4 if x0 < 0 else ROWS_Y[-1] - RAIL_BELOW[1]
+        d.rect(cell, "m2", x0, VSS_RAIL[0], x1, top)
         for y in ROWS_Y[1:]:
             y -= sum(RAIL_BELOW) / 2
             d.cut_array(cell, "via1", (x0 + 0.1, y - 0.35, x1 - 0.1, y + 0.35), 0.15, 0.17)
-    return ends
+
 
 
 def channel(cell, x, k, ports):
@@ -276,180 +350,299 @@ def left(cell, ports):
     d.tap(cell, "n", (NWELL_LEFT[0] + 0.4, VDD_RAIL[0] + 0.3, NWELL_LEFT[1] - 0.4, VDD_RAIL[1] - 0.3))
 
 
-def right(cell, ends, ports):
-    """Replica, boost, enable and buffer bias devices, the resistors and the delay MIM."""
-    xs = RIGHT_COLUMNS
+def right(cell, ports):
+    """Bypass switches, enable, pair bias, boost and buffer bias devices under the tracks and over
+    them."""
     tracks = {net: TRACKS[i] for net, i in RIGHT_TRACKS.items()}
 
-    def strip_up(found, net):
-        """A drain strip run up to the level-0 bar height, to meet a gate line there."""
-        box = strip_of(found, net)
-        d.rect(cell, "m1", box[0], box[1], box[2], ABOVE[0] + 0.115)
+    def gate_line(level, x0, x1, y=None):
+        y = ABOVE[level] if y is None else y
+        return d.rect(cell, "m1", x0, y - 0.115, x1, y + 0.115)
 
-    def gate_line(level, x0, x1):
-        return d.rect(cell, "m1", x0, ABOVE[level] - 0.115, x1, ABOVE[level] + 0.115)
+    def join(lower, upper, net):
+        """A drain strip of an nmos and the one of its pmos above it, on one met2 line."""
+        x = centre(strip_of(lower, net))
+        via1(cell, x, mid(strip_of(lower, net)))
+        via1(cell, x, mid(strip_of(upper, net)))
+        vertical(cell, x, mid(strip_of(lower, net)), mid(strip_of(upper, net)))
+        return x
 
-    # replica lvt diode, VBN clamp and VBN capacitor
-    xrepl = nmos(cell, "nfet_01v8_lvt", 27.2, 3.2, 0.15, ["REPS", "VBN"], "VBN", 0)
-    xoffv = nmos(cell, "nfet_01v8", 29.2, 1.0, 0.15, ["VBN", "VSS"], "ENB", 1)
-    xcvbn = d.mosfet(cell, "nfet_01v8", 31.2, NMOS_TOP - 5.0, 5.0, 5.0, ["VSS"] * 3, [("VBN", +1, 0)] * 2)
+    def down(x, y, net):
+        """A via1 at (x, y) and met2 down or up to the track of net."""
+        via1(cell, x, y)
+        vertical(cell, x, y, tracks[net])
+        via2(cell, x, tracks[net])
+
+    # bypass switches and the MIRROR pull-down, fed from the MIRROR column on met1
+    xbypassn = nmos(cell, "nfet_01v8_lvt", 25.3, 4.0, 0.15, ["MIRROR", "IREF"], "BYPASS", 0)
+    xoffm = nmos(cell, "nfet_01v8", 27.3, 1.0, 0.15, ["MIRROR", "VSS"], "ENB", 1)
+    xoffi = nmos(cell, "nfet_01v8", 29.3, 4.0, 0.15, ["VSS", "IREF"], "ENB", 1)
+    xbypassp = pmos(cell, "pfet_01v8_lvt", 25.1, 4.0, 0.35, ["MIRROR", "IREF"], "ENSLOW", 0)
+    column = sum(MIRROR_COLUMN) / 2
+    low = MIRROR_LOW + 0.5
+    via1(cell, column, low)
+    d.rect(cell, "m1", column, low - 0.16, strip_of(xbypassn, "MIRROR")[2], low + 0.16)
+    stub = strip_of(xoffm, "MIRROR")
+    d.rect(cell, "m1", stub[0], low - 0.16, stub[2], stub[1])
+    for x in (centre(strip_of(xbypassn, "MIRROR")), centre(stub)):
+        via1(cell, x, low)
+    d.rect(cell, "m2", centre(strip_of(xbypassn, "MIRROR")), low - 0.16, centre(stub), low + 0.16)
+    high = PMOS_BOTTOM + 0.7
+    via1(cell, column, high)
+    d.rect(cell, "m1", column, high - 0.16, strip_of(xbypassp, "MIRROR")[2], high + 0.16)
+    x = centre(strip_of(xbypassn, "IREF"))
+    via1(cell, x, NMOS_TOP - 2.0)
+    via1(cell, x, PMOS_BOTTOM + 1.7)
+    vertical(cell, x, NMOS_TOP - 2.0, PMOS_BOTTOM + 1.7)
+    via2(cell, x, tracks["IREF"])
+    down(centre(strip_of(xoffi, "IREF")), NMOS_TOP - 2.0, "IREF")
+    bar_to(cell, xbypassn["bars"][("BYPASS", 1, 0)], 26.6)
+    vertical(cell, 26.6, ABOVE[0], tracks["BYPASS"])
+    bar_to(cell, xbypassp["bars"][("ENSLOW", -1, 0)], BYPASSP_ENSLOW)
+    vertical(cell, BYPASSP_ENSLOW, BELOW[0], ENSLOW_VIA)
+    via2(cell, BYPASSP_ENSLOW, ENSLOW_VIA)
+
+    # IREF from row 0's diode bar: met1 over the VSS column, then up the riser to its track
+    y = ROWS_Y[0] - d.HEAD - d.LICON / 2
+    via1(cell, IREF_HOP[0], y)
+    via1(cell, IREF_HOP[1], y)
+    d.rect(cell, "m1", IREF_HOP[0], y - 0.16, IREF_HOP[1], y + 0.16)
+    vertical(cell, IREF_RISER, y, tracks["IREF"])
+    via2(cell, IREF_RISER, tracks["IREF"])
+
+    # filter bypass timer: re-arm device and the inverter to BYPASS
+    xrearm = nmos(cell, "nfet_01v8", 31.6, 0.42, 0.15, ["VSS", "ENSLOW"], "ENB", 1)
+    xbin = nmos(cell, "nfet_01v8", 33.6, 0.65, 0.15, ["VSS", "BYPASS"], "ENSLOW", 2)
+    xbip = pmos(cell, "pfet_01v8", 33.6, 1.3, 0.15, ["VDD", "BYPASS"], "ENSLOW", 0)
+    jog(cell, strip_of(xrearm, "ENSLOW"), ENSLOW_X, NMOS_TOP - 0.21)
+    bar_to(cell, xbin["bars"][("ENSLOW", 1, 2)], ENSLOW_X)
+    bar_to(cell, xbip["bars"][("ENSLOW", -1, 0)], ENSLOW_X)
+    vertical(cell, ENSLOW_X, NMOS_TOP - 0.21, BELOW[0])
+    via2(cell, ENSLOW_X, ENSLOW_VIA)
+    track(cell, tracks["BYPASS"], 26.6, join(xbin, xbip, "BYPASS"))
+
+    # enable inverter, ENB along both rows, EN up through the rail
+    xenn = nmos(cell, "nfet_01v8", 36.1, 0.65, 0.15, ["VSS", "ENB"], "EN", 0)
+    xenp = pmos(cell, "pfet_01v8", 36.1, 1.3, 0.15, ["VDD", "ENB"], "EN", 0)
+    enb = join(xenn, xenp, "ENB")
+    via1(cell, enb, ABOVE[1])
+    via1(cell, enb, BELOW[1])
+    bar_to(cell, xenn["bars"][("EN", 1, 0)], EN_X)
+    bar_to(cell, xenp["bars"][("EN", -1, 0)], EN_X)
+    vertical(cell, EN_X, ABOVE[0], VDD_RAIL[0] - 0.4)
+    crossing(cell, EN_X, EN_RUN)
+    via1(cell, EN_X, EN_RUN)
+
+    # pair bias divider: enable switch, boost switch, the two resistors and the VBN capacitor
+    xoffv = nmos(cell, "nfet_01v8", 38.6, 1.0, 0.15, ["VBN", "VSS"], "ENB", 1)
+    xcvbn = d.mosfet(cell, "nfet_01v8", 40.6, NMOS_TOP - 5.0, 5.0, 5.0, ["VSS"] * 3, [("VBN", +1, 0)] * 2)
     to_rail(cell, xcvbn, "VSS", VSS_RAIL[1] - 0.1)
-    d.rect(cell, "m1", strip_of(xrepl, "VBN")[0], NMOS_TOP - 0.66, strip_of(xoffv, "VBN")[2], NMOS_TOP - 0.34)
-    strip_up(xrepl, "VBN")
-    gate_line(0, xrepl["bars"][("VBN", 1, 0)][0], xs["VBN"] + 0.16)
-    via1(cell, xs["VBN"], ABOVE[0])
+    strips = ["VDD", "VBNTOP", "VDD", "VBNTOP", "VDD"]
+    xvbnon = d.mosfet(cell, "pfet_01v8", 40.0, PMOS_BOTTOM, 6.0, 0.3, strips, [("ENB", -1, 1)] * 4)
+    to_rail(cell, xvbnon, "VDD", VDD_RAIL[0] + 0.1)
+    xboost = pmos(cell, "pfet_01v8", 43.3, 4.0, 0.15, ["VBNTOP", "VBN"], "BOOSTOFF", 0)
+    gate_line(0, enb, xvbnon["bars"][("ENB", -1, 1)][0] + 0.2, BELOW[1])
+    via1(cell, VBN_X, mid(strip_of(xoffv, "VBN")))
+    vertical(cell, VBN_X, mid(strip_of(xoffv, "VBN")), VDD_RAIL[0] - 0.4)
+    via2(cell, VBN_X, tracks["VBN"])
+    crossing(cell, VBN_X, VBN_RUN)
+    via1(cell, VBN_X, VBN_RUN)
+    vbn = [VBN_X, centre(xcvbn["bars"][("VBN", 1, 0)]), centre(strip_of(xboost, "VBN"))]
+    down(vbn[1], ABOVE[0], "VBN")
+    down(centre(strip_of(xboost, "VBN")), PMOS_BOTTOM + 1.0, "VBN")
+    bar_to(cell, xboost["bars"][("BOOSTOFF", -1, 0)], 44.6)
+    vertical(cell, 44.6, tracks["BOOSTOFF"], BELOW[0])
+    via2(cell, 44.6, tracks["BOOSTOFF"])
 
-    # xreps: two stacks of four over xrepl, inner nodes strapped on met2
-    # Only the middle strip is VSS, so a met1 stub from the array's VSS column runs under the others
-    # to reach it. REPS drops on met2 from its band to the source of xrepl.
-    xreps = d.mosfet(cell, "nfet_01v8", 27.2, XREPS_Y, 2.0, 0.5, list(XREPS_STRIPS), [("VBN", +1, 0)] * 8)
-    for net, y in XREPS_BANDS.items():
-        band(cell, xreps["strips"], net, XREPS_Y + y, XREPS_Y + y + 0.32)
-    d.rect(cell, "m1", VSS_COLUMNS[1][0], XREPS_STUB[0], strip_of(xreps, "VSS")[2], XREPS_STUB[1])
-    to_rail(cell, xreps, "VSS", sum(XREPS_STUB) / 2)
-    x = centre(strip_of(xrepl, "REPS"))
-    via1(cell, x, NMOS_TOP - 0.6)
-    vertical(cell, x, NMOS_TOP - 0.6, XREPS_Y + XREPS_BANDS["REPS"] + 0.16)
-    bar_to(cell, xreps["bars"][("VBN", 1, 0)], xs["VBN"])
+    # the divider's resistors under the tracks: both VBN ends at the left, VBNTOP and VSS at the right
+    xvbnhigh = d.res_high_po(cell, 46.5, 13.2, 0.35, 3.9, horizontal=True)
+    xvbnlow = d.res_high_po(cell, 46.5, 15.4, 0.35, 5.1, horizontal=True)
+    x = centre(xvbnhigh["a"])
+    d.rect(cell, "m1", x - 0.145, mid(xvbnhigh["a"]), x + 0.145, mid(xvbnlow["a"]))
+    down(x, mid(xvbnhigh["a"]), "VBN")
+    d.rect(cell, "m3", min(vbn + [x]) - 0.25, tracks["VBN"] - 0.25, max(vbn + [x]) + 0.25, tracks["VBN"] + 0.25)
+    band(cell, xvbnon["strips"], "VBNTOP", *VBNTOP_BAND, x1=centre(xvbnhigh["b"]) + 0.15)
+    band(cell, xboost["strips"], "VBNTOP", *VBNTOP_BAND)
+    x = centre(xvbnhigh["b"])
+    via1(cell, x, mid(xvbnhigh["b"]))
+    vertical(cell, x, mid(xvbnhigh["b"]), VBNTOP_BAND[1] - 0.16)
+    x = centre(xvbnlow["b"])
+    via1(cell, x, mid(xvbnlow["b"]))
+    vertical(cell, x, VSS_RAIL[1] - 0.16, mid(xvbnlow["b"]))
 
-    # boost switch, its inverter and the re-arm device
-    xbsw = nmos(cell, "nfet_01v8", 44.0, 4.0, 0.15, ["BOOST", "REPP"], "BOOSTON", 0)
-    xbin = nmos(cell, "nfet_01v8", 46.5, 0.65, 0.15, ["VSS", "BOOSTON"], "ENSLOW", 2)
-    xrearm = nmos(cell, "nfet_01v8", 49.5, 0.42, 0.15, ["ENSLOW", "VSS"], "ENB", 1)
-    jog(cell, strip_of(xbsw, "BOOST"), xs["BOOST"], NMOS_TOP - 2.0)
-    jog(cell, strip_of(xbsw, "REPP"), xs["REPP"], NMOS_TOP - 2.0)
-    strip_up(xbin, "BOOSTON")
-    bar_to(cell, xbsw["bars"][("BOOSTON", 1, 0)], xs["BOOSTON"])
-    bar_to(cell, xbin["bars"][("ENSLOW", 1, 2)], xs["ENSLOW"])
-    jog(cell, strip_of(xrearm, "ENSLOW"), xs["ENSLOW"], NMOS_TOP - 0.21)
+    # off devices on ENB, one gate line along the row
+    xoffn = nmos(cell, "nfet_01v8", 53.1, 1.0, 0.15, ["VSS", "NBIAS"], "ENB", 1)
 
-    # enable inverter and the off devices on ENB
-    xenn = nmos(cell, "nfet_01v8", 51.7, 0.65, 0.15, ["VSS", "ENB"], "EN", 0)
-    xoffi = nmos(cell, "nfet_01v8", 54.0, 4.0, 0.15, ["VSS", "IREF"], "ENB", 1)
-    xoffn = nmos(cell, "nfet_01v8", 56.3, 1.0, 0.15, ["VSS", "NBIAS"], "ENB", 1)
-    bar_to(cell, xenn["bars"][("EN", 1, 0)], xs["EN"])
-    jog(cell, strip_of(xenn, "ENB"), xs["ENB"], NMOS_TOP - 0.325)
-    jog(cell, strip_of(xoffi, "IREF"), xs["IREF"], NMOS_TOP - 2.0)
-    gate_line(1, xoffv["bars"][("ENB", 1, 1)][0], xoffn["bars"][("ENB", 1, 1)][2])
-    via1(cell, xs["ENB"], ABOVE[1])
-
-    # buffer bias: NBIAS along the level-0 height past xcnb to its port
-    xcnb = d.mosfet(cell, "nfet_01v8", CNB_X, NMOS_TOP - 5.0, 5.0, 5.0, ["VSS"] * 3, [("NBIAS", +1, 0)] * 2)
+    # buffer bias: NBIAS from xoffn and xcnb up to its track, xrnb from IREF onto it
+    xcnb = d.mosfet(cell, "nfet_01v8", 55.1, NMOS_TOP - 5.0, 5.0, 5.0, ["VSS"] * 3, [("NBIAS", +1, 0)] * 2)
     to_rail(cell, xcnb, "VSS", VSS_RAIL[1] - 0.1)
-    strip_up(xoffn, "NBIAS")
-    nbias = gate_line(0, strip_of(xoffn, "NBIAS")[0], EDGE - 0.5)
-    via1(cell, EDGE - 0.7, ABOVE[0])
-    ports["NBIAS"] = d.label(cell, "NBIAS", "m2", d.rect(cell, "m2", EDGE - 0.86, ABOVE[0] - 0.2, EDGE, ABOVE[0] + 0.2))
-    xrnb = d.res_high_po(cell, 59.3, 12.0, 0.35, 10.0, horizontal=True)
-    d.rect(cell, "m1", xrnb["b"][2] - 0.4, nbias[1], xrnb["b"][2], xrnb["b"][3])
-    jog(cell, xrnb["a"], xs["IREF"], mid(xrnb["a"]))
+    box = strip_of(xoffn, "NBIAS")
+    d.rect(cell, "m1", box[0], box[1], box[2], ABOVE[0] + 0.115)
+    gate_line(0, box[0], xcnb["bars"][("NBIAS", 1, 0)][2])
+    down(centre(box), mid(box), "NBIAS")
+    xrnb = d.res_high_po(cell, 70.0, 12.0, 0.35, 10.0, horizontal=True)
+    down(centre(xrnb["a"]), mid(xrnb["a"]), "IREF")
+    down(centre(xrnb["b"]), mid(xrnb["b"]), "NBIAS")
+    track(cell, tracks["IREF"], IREF_RISER, centre(xrnb["a"]))
+    track(cell, tracks["NBIAS"], centre(box), EDGE - 0.5)
+    ports["NBIAS"] = d.label(cell, "NBIAS", "m2", d.rect(cell, "m2", EDGE - 0.7, tracks["NBIAS"] - 0.2, EDGE,
+                                                          tracks["NBIAS"] + 0.2))
 
-    # xref: four stacks of four unit fingers, inner nodes strapped on met2
-    # The heads sit on level 1 because NBIAS takes level 0 here. IREF comes down from the end of
-    # xrnb and REPP goes up to its track.
-    bottom = NMOS_TOP - UNIT_W
-    xref = d.mosfet(cell, "nfet_01v8", XREF_X, bottom, UNIT_W, UNIT_L, list(XREF_STRIPS), [("IREF", +1, 1)] * 16)
-    to_rail(cell, xref, "VSS", VSS_RAIL[1] - 0.1)
-    for net, y in XREF_BANDS.items():
-        band(cell, xref["strips"], net, bottom + y, bottom + y + 0.5)
-    bar = xref["bars"][("IREF", 1, 1)]
-    bar_to(cell, bar, xs["IREF_STACK"])
-    vertical(cell, xs["IREF_STACK"], mid(bar), mid(xrnb["a"]))
-    via1(cell, xs["IREF_STACK"], mid(xrnb["a"]))
-    repp = centre(strip_of(xref, "REPP"))
-    vertical(cell, repp, bottom + XREF_BANDS["REPP"] + 0.25, tracks["REPP"])
-
-    # replica pmos: xrepd (REPP) and xrepo (VBN) as ABBA between dummy pairs
-    strips = ["VDD"] * 3 + ["REPP", "VDD", "VBN", "VDD", "VBN", "VDD", "REPP", "VDD"] + ["VDD"] * 2
-    gates = [("VDD", +1, 0)] * 2 + [("REPP", -1, 0)] * 8 + [("VDD", +1, 0)] * 2
-    replica = d.mosfet(cell, "pfet_01v8", REPLICA_X, PMOS_BOTTOM, 2.5, 0.5, strips, gates)
-    to_rail(cell, replica, "VDD", VDD_RAIL[0] + 0.1)
-    band(cell, replica["strips"], "REPP", PMOS_BOTTOM + 0.25, PMOS_BOTTOM + 1.1, x0=xs["REPP_REPLICA"] - 0.15)
-    band(cell, replica["strips"], "VBN", PMOS_BOTTOM + 1.4, PMOS_BOTTOM + 2.25, x1=xs["VBN"] + 0.15)
-    bar_to(cell, replica["bars"][("REPP", -1, 0)], xs["REPP_REPLICA"])
-
-    # boost and enable inverters, REPP pull-up
-    xbip = pmos(cell, "pfet_01v8", 46.5, 1.3, 0.15, ["VDD", "BOOSTON"], "ENSLOW", 0)
-    xenp = pmos(cell, "pfet_01v8", 51.7, 1.3, 0.15, ["VDD", "ENB"], "EN", 0)
-    xoffr = pmos(cell, "pfet_01v8", 54.0, 1.0, 0.15, ["VDD", "REPP"], "EN", 1)
-    jog(cell, strip_of(xbip, "BOOSTON"), xs["BOOSTON"], PMOS_BOTTOM + 0.65)
-    bar_to(cell, xbip["bars"][("ENSLOW", -1, 0)], xs["ENSLOW"])
-    jog(cell, strip_of(xenp, "ENB"), xs["ENB"], PMOS_BOTTOM + 0.65)
-    bar_to(cell, xenp["bars"][("EN", -1, 0)], xs["EN"])
-    bar_to(cell, xoffr["bars"][("EN", -1, 1)], xs["EN"])
-    jog(cell, strip_of(xoffr, "REPP"), xs["REPP_OFF"], PMOS_BOTTOM + 0.5)
-    d.rect(cell, "nwell", NWELL_RIGHT[0], PMOS_BOTTOM - 1.3, NWELL_RIGHT[1], VDD_RAIL[1] + 0.3)
-    d.tap(cell, "n", (NWELL_RIGHT[0] + 0.4, VDD_RAIL[0] + 0.3, NWELL_RIGHT[1] - 0.4, VDD_RAIL[1] - 0.3))
-
-    # verticals
-    spans = {"REPP_REPLICA": (tracks["REPP"], PMOS_BOTTOM + 0.7), "VBN": (ABOVE[0], PMOS_BOTTOM + 3.3),
-             "BOOST": (tracks["BOOST"], NMOS_TOP - 2.0), "REPP": (tracks["REPP"], NMOS_TOP - 2.0),
-             "BOOSTON": (ABOVE[0], PMOS_BOTTOM + 0.65), "ENSLOW": (NMOS_TOP - 0.21, BELOW[0]),
-             "EN": (ABOVE[0], 23.5), "ENB": (NMOS_TOP - 0.325, PMOS_BOTTOM + 0.65),
-             "IREF": (NMOS_TOP - 2.0, tracks["IREF"]), "REPP_OFF": (tracks["REPP"], PMOS_BOTTOM + 0.5),
-             "IREF_ARRAY": (mid(ends["IREF"]), tracks["IREF"])}
-    for net, (y0, y1) in spans.items():
-        vertical(cell, xs[net], y0, y1)
-
-    # BOOST leaves its column on met3; REPP runs out to xref, IREF comes from the bottom row's bar
-    y = tracks["BOOST"]
-    d.rect(cell, "m3", BOOST_COLUMN[0], y - 0.2, xs["BOOST"] + 0.25, y + 0.2)
-    via2(cell, xs["BOOST"], y)
-    track(cell, tracks["REPP"], xs["REPP_REPLICA"], repp)
-    for net in ("REPP", "REPP_OFF"):
-        via2(cell, xs[net], tracks["REPP"])
-    bar_to(cell, ends["IREF"], xs["IREF_ARRAY"])
-    track(cell, tracks["IREF"], xs["IREF_ARRAY"], xs["IREF"])
+    # boost timer: re-arm device and two inverters to BOOSTOFF
+    xrearmb = nmos(cell, "nfet_01v8", 66.8, 0.42, 0.15, ["VSS", "ENBOOST"], "ENB", 1)
+    xbon = nmos(cell, "nfet_01v8", 68.9, 0.65, 0.15, ["VSS", "BOOSTON"], "ENBOOST", 2)
+    xbfn = nmos(cell, "nfet_01v8", 71.4, 0.65, 0.15, ["VSS", "BOOSTOFF"], "BOOSTON", 0)
+    xbop = pmos(cell, "pfet_01v8", 68.9, 1.3, 0.15, ["VDD", "BOOSTON"], "ENBOOST", 0)
+    xbfp = pmos(cell, "pfet_01v8", 71.4, 1.3, 0.15, ["VDD", "BOOSTOFF"], "BOOSTON", 1)
+    jog(cell, strip_of(xrearmb, "ENBOOST"), ENBOOST_X, NMOS_TOP - 0.21)
+    bar_to(cell, xbon["bars"][("ENBOOST", 1, 2)], ENBOOST_X)
+    bar_to(cell, xbop["bars"][("ENBOOST", -1, 0)], ENBOOST_X)
+    vertical(cell, ENBOOST_X, NMOS_TOP - 0.21, BELOW[0])
+    via2(cell, ENBOOST_X, ENSLOW_VIA)
+    booston = join(xbon, xbop, "BOOSTON")
+    bar_to(cell, xbfn["bars"][("BOOSTON", 1, 0)], booston)
+    bar_to(cell, xbfp["bars"][("BOOSTON", -1, 1)], booston)
+    x = join(xbfn, xbfp, "BOOSTOFF")
+    via2(cell, x, tracks["BOOSTOFF"])
+    d.rect(cell, "m3", 44.6 - 0.25, tracks["BOOSTOFF"] - 0.2, x + 0.25, tracks["BOOSTOFF"] + 0.2)
+    gate_line(1, xoffm["bars"][("ENB", 1, 1)][0], xrearmb["bars"][("ENB", 1, 1)][2])
 
     # xdrop from the diode column to IREF
-    xdrop = d.res_high_po(cell, 27.0, 12.6, 1.41, 8.0, horizontal=True)
+    xdrop = d.res_high_po(cell, 26.6, 12.6, 1.41, 8.0, horizontal=True)
     x, y = sum(DIODE_COLUMN) / 2, mid(xdrop["a"])
     point_via(cell, x, y, "m1", "m3")
     d.rect(cell, "m1", x, y - 0.2, xdrop["a"][2], y + 0.2)
-    x = centre(xdrop["b"])
-    via1(cell, x, mid(xdrop["b"]))
-    vertical(cell, x, mid(xdrop["b"]), tracks["IREF"])
-    via2(cell, x, tracks["IREF"])
+    down(centre(xdrop["b"]), mid(xdrop["b"]), "IREF")
 
-    # VBN crosses the VDD rail on met3 and returns on met2 above the tail filter, so that little of
-    # it runs on met4 under the tank spine
-    x = xs["VBN"]
-    via2(cell, x, PMOS_BOTTOM + 3.3)
-    d.rect(cell, "m3", x - 0.25, PMOS_BOTTOM + 3.05, x + 0.25, 33.25)
-    via2(cell, x, 33.0)
-    d.rect(cell, "m2", VBN_RISER[0] + 0.35, 32.8, x + 0.2, 33.2)
-    d.rect(cell, "m2", VBN_RISER[0] + 0.35, 32.8, VBN_RISER[1] - 0.35, VBN_STRIP[0] + 0.4)
-    d.via_stack(cell, (VBN_RISER[0], VBN_STRIP[0], VBN_RISER[1], HEIGHT), "m2", "m4")
-    d.rect(cell, "m4", -0.75, VBN_STRIP[0], VBN_RISER[1], HEIGHT)
-    ports["VBN"] = d.label(cell, "VBN", "m4", (-0.75, VBN_STRIP[0], 0.75, HEIGHT))
+    # n-well and its tap under the VDD rail, clear of the rail's gaps
+    d.rect(cell, "nwell", NWELL_RIGHT[0], PMOS_BOTTOM - 1.3, NWELL_RIGHT[1], VDD_RAIL[1] + 0.3)
+    for x0, x1 in outside_gaps(NWELL_RIGHT[0] + 0.4, NWELL_RIGHT[1] - 0.4):
+        d.tap(cell, "n", (x0 + 0.2, VDD_RAIL[0] + 0.3, x1 - 0.2, VDD_RAIL[1] - 0.3))
 
-    # delay line: EN from its port into the first end, ENSLOW from the last end to xcdly
-    body, low, count = XDLY
-    xdly = d.res_high_po(cell, body, low, 0.35, 97.0, segments=count, horizontal=True)
-    x = centre(xdly["a"])
-    d.rect(cell, "m2", x - 0.15, EN_Y - 0.2, EDGE, EN_Y + 0.2)
-    ports["EN"] = d.label(cell, "EN", "m2", (EDGE - 0.7, EN_Y - 0.2, EDGE, EN_Y + 0.2))
-    via1(cell, x, mid(xdly["a"]))
-    vertical(cell, x, mid(xdly["a"]), EN_Y)
-    # EN takes met3 over the VDD rail only, so that no met3 comes near the pair's MIMs above
-    via2(cell, xs["EN"], 23.5)
-    d.rect(cell, "m3", xs["EN"] - 0.25, 23.25, xs["EN"] + 0.25, 28.25)
-    via2(cell, xs["EN"], 28.0)
-    vertical(cell, xs["EN"], 28.0, EN_Y)
+    # MIRROR column under met3 at VSS, with a wing over the bypass switch and the pull-down
+    d.rect(cell, "m3", COVER[0], 2.2, COVER[1], VDD_RAIL[0] - 0.2)
+    d.rect(cell, "m3", COVER[0], 2.2, 28.2, NMOS_TOP + 1.5)
+    d.cut_array(cell, "via2", (VSS_COLUMNS[1][0] + 0.1, 2.4, VSS_COLUMNS[1][1] - 0.1, 8.3), 0.2, 0.4)
+    d.cut_array(cell, "via2", (VSS_COLUMNS[1][0] + 0.1, 10.2, VSS_COLUMNS[1][1] - 0.1, 16.4), 0.2, 0.4)
 
-    # xcdly has ENSLOW on its bottom plate and VSS on its top plate, which lies under the tank spine
-    # and so screens ENSLOW from the tank's swing; the met3 track runs on into the bottom plate
-    x, y = centre(xdly["b"]), tracks["ENSLOW"]
-    point_via(cell, x, mid(xdly["b"]), "m1", "m4")
-    d.rect(cell, "m4", x - 0.25, y - 0.5, x + 0.25, mid(xdly["b"]))
-    plate = d.mim(cell, CDLY_X, CTAIL_Y, CDLY, CDLY)
-    point_via(cell, x, y, "m3", "m4")
-    track(cell, y, xs["ENSLOW"], x)
-    d.rect(cell, "m3", x, y - 0.2, plate["bottom"][0] + 0.5, y + 0.2)
-    # the top plate reaches out past the capm's left edge to a via stack on the VSS rail's met2,
-    # whose met3 keeps 1.4 um from the capm (capm.11) and the bottom plate (capm.2b)
-    landing = d.via_stack(cell, (CDLY_X - 3.4, VSS_RAIL[0] + 0.2, CDLY_X - 1.4, VSS_RAIL[1] - 0.2), "m2", "m4")
-    d.rect(cell, "m4", landing[0], landing[1], plate["top"][0] + 0.5, landing[3])
+    # met4 at VSS over each row's MIRROR bar from the tail filter's edge to the column
+    for y in ROWS_Y:
+        y += UNIT_W + d.HEAD + d.LICON / 2
+        d.rect(cell, "m4", CTAIL / 2 + 0.4, y - 0.7, COVER[1], y + 0.7)
+        d.cut_array(cell, "via3", (COVER[0] + 0.1, y - 0.6, COVER[0] + 1.5, y + 0.6), 0.2, 0.4)
+
+
+def delays(cell, ports):
+    """The two delay lines under their MIMs, EN along the band to both and to the port, VBN along the
+    band to its riser on the axis. Returns the lines' slow ends."""
+    xdly = d.res_high_po(cell, XDLY_X, DELAY_Y, 0.35, 97.0, segments=5, horizontal=True)
+    xdlyb = d.res_high_po(cell, XDLYB_X, DELAY_Y, 0.35, 97.0, segments=10, horizontal=True)
+
+    # EN from the crossing to the right edge and into both lines
+    first = centre(xdly["a"])
+    d.rect(cell, "m2", first - 0.16, EN_RUN - 0.15, EDGE, EN_RUN + 0.15)
+    ports["EN"] = d.label(cell, "EN", "m2", (EDGE - 0.7, EN_RUN - 0.15, EDGE, EN_RUN + 0.15))
+    for line in (xdly, xdlyb):
+        x = centre(line["a"])
+        via1(cell, x, mid(line["a"]))
+        vertical(cell, x, EN_RUN, mid(line["a"]))
+
+    # VBN on met2 under the tail filter to its riser, up under the bus to a stack onto met4
+    d.rect(cell, "m2", VBN_RISER[0] + 0.35, VBN_RUN - 0.15, VBN_X, VBN_RUN + 0.15)
+    d.rect(cell, "m2", VBN_RISER[0] + 0.35, VBN_RUN - 0.15, VBN_RISER[1] - 0.35, VBN_STACK + 0.5)
+    d.via_stack(cell, (VBN_RISER[0], VBN_STACK, VBN_RISER[1], VBN_STACK + 1.0), "m2", "m4")
+    d.rect(cell, "m4", VBN_RISER[0], VBN_STACK, VBN_RISER[1], HEIGHT)
+    d.rect(cell, "m4", -0.75, HEIGHT - 1.05, VBN_RISER[1], HEIGHT)
+    ports["VBN"] = d.label(cell, "VBN", "m4", (-0.75, HEIGHT - 1.05, 0.75, HEIGHT))
+    return xdly["b"], xdlyb["b"]
+
+
+def mims(cell, ends):
+    """xcdly and xcdlyb with their slow nodes on the bottom plates, which reach down to the devices
+    that they drive in narrow fingers, and the top plates at VSS, narrow over every finger."""
+    slow, boost = ends
+    cdly = d.mim(cell, CDLY_X, MIM_Y, CDLY, CDLY)
+    cdlyb = d.mim(cell, CDLYB_X, MIM_Y, CDLYB, CDLYB)
+    plate, plateb = cdly["bottom"], cdlyb["bottom"]
+
+    # bottom plates down to the lines' via2 and across to the far end of each delay line
+    bend = (VDD_RAIL[1] - 0.4, VDD_RAIL[1] + 0.1)
+    for x, box in ((BYPASSP_ENSLOW, plate), (ENSLOW_X, plate), (ENBOOST_X, plateb)):
+        d.rect(cell, "m3", x - 0.25, ENSLOW_VIA - 0.25, x + 0.25, bend[1] if x < box[0] else box[1] + 0.1)
+    d.rect(cell, "m3", BYPASSP_ENSLOW - 0.25, bend[0], plate[0] + 0.5, bend[1])
+    d.rect(cell, "m3", plate[0], bend[0], plate[0] + 0.5, plate[1] + 0.1)
+    for end, box in ((slow, plate), (boost, plateb)):
+        x, y = centre(end), mid(end)
+        point_via(cell, x, y, "m1", "m3")
+        if x > box[2]:
+            d.rect(cell, "m3", box[2] - 0.1, y - 0.25, x + 0.25, y + 0.25)
+        else:
+            d.rect(cell, "m3", x - 0.25, y - 0.25, box[0] + 0.1, y + 0.25)
+
+    # top plates at VSS over each finger and its line: xcdly's onto the met3 cover at the left,
+    # xcdlyb's down to the VSS rail
+    top, topb = cdly["top"], cdlyb["top"]
+    cover = ENSLOW_VIA - 0.8
+    d.rect(cell, "m4", COVER[0], cover, BYPASSP_ENSLOW + 0.75, cover + 1.4)
+    d.rect(cell, "m4", BYPASSP_ENSLOW - 0.75, cover, BYPASSP_ENSLOW + 0.75, bend[1] + 0.3)
+    d.rect(cell, "m4", BYPASSP_ENSLOW - 0.75, bend[0] - 0.3, top[0] + 0.1, bend[1] + 0.3)
+    d.rect(cell, "m4", top[0] - 0.5, bend[0] - 0.3, top[0] + 1.0, top[1] + 1.0)
+    d.rect(cell, "m4", ENSLOW_X - 0.75, NMOS_TOP - 1.5, ENSLOW_X + 0.75, top[1] + 0.1)
+    d.cut_array(cell, "via3", (COVER[0] + 0.1, cover + 0.1, COVER[0] + 1.5, cover + 1.3), 0.2, 0.4)
+    d.rect(cell, "m4", ENBOOST_X - 0.75, VSS_RAIL[0] + 0.2, ENBOOST_X + 0.75, topb[1] + 0.1)
+    d.via_stack(cell, (ENBOOST_X - 0.75, VSS_RAIL[0] + 0.2, ENBOOST_X + 0.75, VSS_RAIL[1] - 0.2), "m2", "m4")
+    d.rect(cell, "m4", top[2] - 0.1, mid(slow) - 0.6, centre(slow) + 0.6, mid(slow) + 0.6)
+    d.rect(cell, "m4", centre(boost) - 0.6, mid(boost) - 0.6, topb[0] + 0.1, mid(boost) + 0.6)
+
+
+def filter_band(cell):
+    """xfilter at the left and xcfilter on the axis, under a met2 sheet at VSS."""
+    length, count, space = FILTER
+    xfilter = mirrored_res(cell, FILTER_END, FILTER_Y, 0.35, length, count, space)
+    width = 6 * 10.0 + 7 * d.SD
+    xcfilter = d.mosfet(cell, "nfet_01v8_lvt", -width / 2, CFILTER_Y, 10.0, 10.0, ["VSS"] * 7,
+                        [("MIRROR", -1, 0)] * 6)
+
+    # IREF from its column through the rail into the first segment
+    x, y = GATE_COLUMNS["IREF"], mid(xfilter["a"])
+    d.rect(cell, "m2", x - 0.2, VDD_RAIL[0] - 0.4, x + 0.2, y)
+    via1(cell, x, y)
+    d.rect(cell, "m1", xfilter["a"][0], y - 0.16, x, y + 0.16)
+
+    # MIRROR up from the array's top row, into xcfilter's bar and on to the last segment
+    bar = xcfilter["bars"][("MIRROR", -1, 0)]
+    row = ROWS_Y[-1] + UNIT_W + d.HEAD + d.LICON / 2
+    via1(cell, MIRROR_X, row)
+    turn = TAIL_BUS[0] - 0.5
+    vertical(cell, MIRROR_X, row, turn)
+    via1(cell, MIRROR_X, turn)
+    d.rect(cell, "m1", MIRROR_X - 0.15, turn - 0.16, MIRROR_X + 0.15, bar[3])
+    side = (-width / 2 - 0.6, -width / 2 - 0.3)
+    d.rect(cell, "m1", side[0], bar[1], bar[0] + 0.2, bar[3])
+    d.rect(cell, "m1", side[0], bar[1], side[1], xfilter["b"][3])
+    d.rect(cell, "m1", xfilter["b"][0], xfilter["b"][1], side[1], xfilter["b"][3])
+
+    # a substrate tap along xcfilter's top edge
+    tap = d.tap(cell, "p", (-width / 2 + 0.1, CFILTER_Y + 10.5, width / 2 - 0.1, CFILTER_Y + 11.0))
+    d.cut_array(cell, "via1", (tap[0][0] + 0.1, tap[0][1] + 0.1, tap[0][2] - 0.1, tap[0][3] - 0.1), 0.15, 0.6)
+
+    # the sheet, tied to xcfilter's strips and tap, and by a met3 strap to the left VSS column
+    # It reaches well past xcfilter on every side, because extraction still finds fringe from an
+    # edge under it to the spine across a few um of open sky.
+    low, high, edge = SHEET_LOW + 1.3, HEIGHT - 1.3, width / 2 + 0.4
+    slot = VBN_STACK + 1.4
+    sheet = [(-edge, low, MIRROR_X - 0.5, high), (MIRROR_X - 0.5, turn + 0.45, MIRROR_X + 0.5, high),
+             (MIRROR_X + 0.5, low, VBN_RISER[0] - 0.4, high), (VBN_RISER[0] - 0.4, slot, VBN_RISER[1] + 0.4, high),
+             (VBN_RISER[1] + 0.4, low, edge, high),
+             (-EDGE + 0.3, SHEET_LOW, -width / 2 + 0.2, high),
+             (-edge, SHEET_LOW, VSS_COLUMNS[0][1] + 0.1, SHEET_LOW + 1.4)]
+    for box in sheet:
+        d.rect(cell, "m2", *box)
+    band(cell, xcfilter["strips"], "VSS", CFILTER_Y + 0.5, CFILTER_Y + 9.5)
+    strap = VSS_COLUMNS[0]
+    d.rect(cell, "m3", strap[0], STRAP_VIA - 0.3, strap[1], SHEET_LOW + 1.2)
+    d.cut_array(cell, "via2", (strap[0] + 0.1, STRAP_VIA - 0.2, strap[1] - 0.1, STRAP_VIA + 0.2), 0.2, 0.2)
+    d.cut_array(cell, "via2", (strap[0] + 0.1, SHEET_LOW + 0.2, strap[1] - 0.1, SHEET_LOW + 1.1), 0.2, 0.2)
 
 
 def plate_to_rail(cell, x, w):
@@ -459,6 +652,25 @@ def plate_to_rail(cell, x, w):
     d.cut_array(cell, "via2", (x, VSS_RAIL[0] + 0.235, x + w, VSS_RAIL[0] + 0.435), 0.2, 0.6)
 
 
+def rails(cell, ports):
+    """The VSS rail with its substrate tap, and the VDD rail, open on one layer at each crossing."""
+    rail = d.rect(cell, "m1", -EDGE, VSS_RAIL[0], EDGE, VSS_RAIL[1])
+    d.rect(cell, "m2", *rail)
+    d.cut_array(cell, "via1", (-EDGE + 0.3, VSS_RAIL[0] + 0.2, EDGE - 0.3, VSS_RAIL[1] - 0.2), 0.15, 1.0)
+    ports["VSS"] = d.label(cell, "VSS", "m1", rail)
+    d.tap(cell, "p", (-EDGE + 0.5, VSS_RAIL[0] + 0.3, EDGE - 0.5, VSS_RAIL[1] - 0.3))
+
+    y0, y1 = VDD_RAIL
+    pieces = outside_gaps(-EDGE, EDGE)
+    for x0, x1 in pieces:
+        d.rect(cell, "m1", x0, y0, x1, y1)
+    for x0, x1 in outside_gaps(-EDGE, EDGE, "m2"):
+        d.rect(cell, "m2", x0, y0, x1, y1)
+        for c0, c1 in outside_gaps(x0, x1):
+            d.cut_array(cell, "via1", (c0 + 0.3, y0 + 0.2, c1 - 0.3, y1 - 0.2), 0.15, 1.0)
+    ports["VDD"] = d.label(cell, "VDD", "m1", (pieces[-1][0], y0, EDGE, y1))
+
+
 def draw(lib=None):
     """The vco_tail cell (added to lib when given) and its ports {name: (layer, (x0, y0, x1, y1))}."""
     if lib is None:
@@ -466,17 +678,12 @@ def draw(lib=None):
     cell = lib.new_cell(NAME)
     ports = {}
 
-    # rails
-    for net, (y0, y1) in (("VSS", VSS_RAIL), ("VDD", VDD_RAIL)):
-        rail = d.rect(cell, "m1", -EDGE, y0, EDGE, y1)
-        d.rect(cell, "m2", *rail)
-        d.cut_array(cell, "via1", (-EDGE + 0.3, y0 + 0.2, EDGE - 0.3, y1 - 0.2), 0.15, 1.0)
-        ports[net] = d.label(cell, net, "m1", rail)
-    d.tap(cell, "p", (-EDGE + 0.5, VSS_RAIL[0] + 0.3, EDGE - 0.5, VSS_RAIL[1] - 0.3))
-
-    ends = mirror(cell)
+    rails(cell, ports)
+    mirror(cell)
     left(cell, ports)
-    right(cell, ends, ports)
+    right(cell, ports)
+    mims(cell, delays(cell, ports))
+    filter_band(cell)
 
     # tail filter on the axis, where both tank spines overlap it alike; its top plate joins the bus
     d.mim(cell, -CTAIL / 2, CTAIL_Y, CTAIL, CTAIL)
@@ -486,11 +693,14 @@ def draw(lib=None):
     d.rect(cell, "m3", -TAIL_COLUMN[1], TAIL_BUS[0], TAIL_COLUMN[1], TAIL_BUS[1])
     d.cut_array(cell, "via3", (-top + 0.1, TAIL_BUS[0] + 0.09, top - 0.1, TAIL_BUS[1] - 0.09), 0.2, 0.4)
 
-    # tail port on met2 and met3
+    # tail port: met3 up over the filter sheet, met2 only at the top edge
     d.rect(cell, "m3", -2.5, TAIL_BUS[0], 2.5, HEIGHT)
-    d.rect(cell, "m2", -2.5, TAIL_BUS[0], 2.5, HEIGHT)
-    d.cut_array(cell, "via2", (-2.5 + 0.085, TAIL_BUS[0] + 0.085, 2.5 - 0.085, HEIGHT - 0.085), 0.2, 0.2)
-    ports["TAIL"] = d.label(cell, "TAIL", "m2", (-2.5, TAIL_BUS[1] + 0.3, 2.5, HEIGHT))
+    d.rect(cell, "m2", -2.5, HEIGHT - 1.0, 2.5, HEIGHT)
+    d.cut_array(cell, "via2", (-2.5 + 0.085, HEIGHT - 1.0 + 0.085, 2.5 - 0.085, HEIGHT - 0.085), 0.2, 0.2)
+    ports["TAIL"] = d.label(cell, "TAIL", "m2", (-2.5, HEIGHT - 1.0, 2.5, HEIGHT))
+
+    # MIRROR port on its column
+    ports["MIRROR"] = d.label(cell, "MIRROR", "m2", (MIRROR_COLUMN[0], 10.0, MIRROR_COLUMN[1], 12.0))
     return cell, ports
 
 

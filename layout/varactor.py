@@ -52,7 +52,7 @@ VDD_TIE = (50.7, 51.5)   # m1 from the lower n-tap up to the VDD rail
 VTUNE_RISER = (51.9, 53.1)
 GATE_RISER = (54.5, 57.5)
 RES_X = 60.65            # inner edge of each bias resistor's body
-RES_W, RES_L = 0.35, 10.7
+RES_W, RES_L = 0.35, 5.2
 RES_Y = 4.5
 VTUNE_PORT = (6.6, 8.6)  # y of the VTUNE route out to each edge
 
