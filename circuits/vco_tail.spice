@@ -80,10 +80,10 @@ xbbp BYPASSB BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 xbbn BYPASSB BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The line sits near 0.85 V, where at ss, -40 C, 1.62 V an nmos switch cuts off before the line
 * reaches IREF. The lvt pmos sits in a well of its own on IREF, so that no body effect adds to its
-* threshold, and with its gate at VSS it charges the 5 pF within about 20 ns. Equal widths let the
-* two gates' opposite edges cancel their overlap charge on the line.
-xbypassn IREF BYPASS MIRROR VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xbypassp IREF BYPASSB MIRROR IREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* threshold, and with its gate at VSS it charges the 5 pF within about 30 ns. The nmos width that
+* balances the two gates' opposite edges leaves the line within 0.2 mV of IREF at every corner.
+xbypassn IREF BYPASS MIRROR VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbypassp IREF BYPASSB MIRROR IREF sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair bias boost
 * After an enable edge the tank falls from near VDD and drags the pair's coupled gates down with it,

@@ -60,10 +60,12 @@ LEFT_TRACKS = {"IREF": 0, "T3": 1, "T2": 2, "T1": 3, "T0": 4, "GATE3": 5, "GATE2
 NWELL_LEFT = (-83.6, -44.0)
 
 # right side
-RIGHT_TRACKS = {"IREF": 0, "BYPASS": 1, "VBN": 2, "BOOSTOFF": 3, "NBIAS": 8}
-NWELL_RIGHT = (24.7, 72.6)
+RIGHT_TRACKS = {"IREF": 0, "BYPASS": 1, "VBN": 2, "BOOSTOFF": 3, "BYPASSB": 5, "NBIAS": 8}
+NWELL_RIGHT = (28.0, 76.4)
+ISLAND = (24.6, 26.7)           # the bypass pmos's own n-well, on IREF
 ENSLOW_X = 32.9                  # the ENSLOW and ENBOOST lines, up to their MIMs' plates
-BYPASSP_ENSLOW = 24.9
+BYPASSP_GATE = 24.9
+BYPASS_INVERTER = 74.0
 ENBOOST_X = 68.1
 EN_X = 37.4                      # EN and VBN cross the VDD rail on met1 under its met2
 VBN_X = 38.745
@@ -374,10 +376,10 @@ def right(cell, ports):
         via2(cell, x, tracks[net])
 
     # bypass switches and the MIRROR pull-down, fed from the MIRROR column on met1
-    xbypassn = nmos(cell, "nfet_01v8_lvt", 25.3, 4.0, 0.15, ["MIRROR", "IREF"], "BYPASS", 0)
+    xbypassn = nmos(cell, "nfet_01v8_lvt", 25.3, 5.0, 0.15, ["MIRROR", "IREF"], "BYPASS", 0)
     xoffm = nmos(cell, "nfet_01v8", 27.3, 1.0, 0.15, ["MIRROR", "VSS"], "ENB", 1)
     xoffi = nmos(cell, "nfet_01v8", 29.3, 4.0, 0.15, ["VSS", "IREF"], "ENB", 1)
-    xbypassp = pmos(cell, "pfet_01v8_lvt", 25.1, 4.0, 0.35, ["MIRROR", "IREF"], "ENSLOW", 0)
+    xbypassp = pmos(cell, "pfet_01v8_lvt", 25.1, 4.0, 0.35, ["MIRROR", "IREF"], "BYPASSB", 0)
     column = sum(MIRROR_COLUMN) / 2
     low = MIRROR_LOW + 0.5
     via1(cell, column, low)
@@ -398,9 +400,16 @@ def right(cell, ports):
     down(centre(strip_of(xoffi, "IREF")), NMOS_TOP - 2.0, "IREF")
     bar_to(cell, xbypassn["bars"][("BYPASS", 1, 0)], 26.6)
     vertical(cell, 26.6, ABOVE[0], tracks["BYPASS"])
-    bar_to(cell, xbypassp["bars"][("ENSLOW", -1, 0)], BYPASSP_ENSLOW)
-    vertical(cell, BYPASSP_ENSLOW, BELOW[0], ENSLOW_VIA)
-    via2(cell, BYPASSP_ENSLOW, ENSLOW_VIA)
+    bar_to(cell, xbypassp["bars"][("BYPASSB", -1, 0)], BYPASSP_GATE)
+    vertical(cell, BYPASSP_GATE, BELOW[0], tracks["BYPASSB"])
+    via2(cell, BYPASSP_GATE, tracks["BYPASSB"])
+
+    # the bypass pmos's well on IREF, its tap above the device and tied to its IREF strip
+    top = PMOS_BOTTOM + 4.0
+    d.rect(cell, "nwell", ISLAND[0], PMOS_BOTTOM - 1.3, ISLAND[1], top + 1.3)
+    tap = d.tap(cell, "n", (ISLAND[0] + 0.4, top + 0.4, ISLAND[1] - 0.4, top + 0.9))
+    strip = strip_of(xbypassp, "IREF")
+    d.rect(cell, "m1", strip[0], strip[1], strip[2], tap[0][3])
 
     # IREF from row 0's diode bar: met1 over the VSS column, then up the riser to its track
     y = ROWS_Y[0] - d.HEAD - d.LICON / 2
@@ -507,6 +516,19 @@ def right(cell, ports):
     d.rect(cell, "m3", 44.6 - 0.25, tracks["BOOSTOFF"] - 0.2, x + 0.25, tracks["BOOSTOFF"] + 0.2)
     gate_line(1, xoffm["bars"][("ENB", 1, 1)][0], xrearmb["bars"][("ENB", 1, 1)][2])
 
+    # slow inverter from BYPASS to BYPASSB for the bypass pmos
+    xbbn = nmos(cell, "nfet_01v8", BYPASS_INVERTER, 0.42, 1.0, ["VSS", "BYPASSB"], "BYPASS", 0)
+    xbbp = pmos(cell, "pfet_01v8", BYPASS_INVERTER, 0.42, 1.0, ["VDD", "BYPASSB"], "BYPASS", 0)
+    gate = BYPASS_INVERTER + 2.0
+    bar_to(cell, xbbn["bars"][("BYPASS", 1, 0)], gate)
+    bar_to(cell, xbbp["bars"][("BYPASS", -1, 0)], gate)
+    vertical(cell, gate, ABOVE[0], BELOW[0])
+    via2(cell, gate, tracks["BYPASS"])
+    d.rect(cell, "m3", join(xbin, xbip, "BYPASS") - 0.25, tracks["BYPASS"] - 0.2, gate + 0.25, tracks["BYPASS"] + 0.2)
+    x = join(xbbn, xbbp, "BYPASSB")
+    via2(cell, x, tracks["BYPASSB"])
+    d.rect(cell, "m3", BYPASSP_GATE - 0.25, tracks["BYPASSB"] - 0.2, x + 0.25, tracks["BYPASSB"] + 0.2)
+
     # xdrop from the diode column to IREF
     xdrop = d.res_high_po(cell, 26.6, 12.6, 1.41, 8.0, horizontal=True)
     x, y = sum(DIODE_COLUMN) / 2, mid(xdrop["a"])
@@ -567,10 +589,8 @@ def mims(cell, ends):
 
     # bottom plates down to the lines' via2 and across to the far end of each delay line
     bend = (VDD_RAIL[1] - 0.4, VDD_RAIL[1] + 0.1)
-    for x, box in ((BYPASSP_ENSLOW, plate), (ENSLOW_X, plate), (ENBOOST_X, plateb)):
+    for x, box in ((ENSLOW_X, plate), (ENBOOST_X, plateb)):
         d.rect(cell, "m3", x - 0.25, ENSLOW_VIA - 0.25, x + 0.25, bend[1] if x < box[0] else box[1] + 0.1)
-    d.rect(cell, "m3", BYPASSP_ENSLOW - 0.25, bend[0], plate[0] + 0.5, bend[1])
-    d.rect(cell, "m3", plate[0], bend[0], plate[0] + 0.5, plate[1] + 0.1)
     for end, box in ((slow, plate), (boost, plateb)):
         x, y = centre(end), mid(end)
         point_via(cell, x, y, "m1", "m3")
@@ -583,9 +603,9 @@ def mims(cell, ends):
     # xcdlyb's down to the VSS rail
     top, topb = cdly["top"], cdlyb["top"]
     cover = ENSLOW_VIA - 0.8
-    d.rect(cell, "m4", COVER[0], cover, BYPASSP_ENSLOW + 0.75, cover + 1.4)
-    d.rect(cell, "m4", BYPASSP_ENSLOW - 0.75, cover, BYPASSP_ENSLOW + 0.75, bend[1] + 0.3)
-    d.rect(cell, "m4", BYPASSP_ENSLOW - 0.75, bend[0] - 0.3, top[0] + 0.1, bend[1] + 0.3)
+    d.rect(cell, "m4", COVER[0], cover, BYPASSP_GATE + 0.75, cover + 1.4)
+    d.rect(cell, "m4", BYPASSP_GATE - 0.75, cover, BYPASSP_GATE + 0.75, bend[1] + 0.3)
+    d.rect(cell, "m4", BYPASSP_GATE - 0.75, bend[0] - 0.3, top[0] + 0.1, bend[1] + 0.3)
     d.rect(cell, "m4", top[0] - 0.5, bend[0] - 0.3, top[0] + 1.0, top[1] + 1.0)
     d.rect(cell, "m4", ENSLOW_X - 0.75, NMOS_TOP - 1.5, ENSLOW_X + 0.75, top[1] + 0.1)
     d.cut_array(cell, "via3", (COVER[0] + 0.1, cover + 0.1, COVER[0] + 1.5, cover + 1.3), 0.2, 0.4)
