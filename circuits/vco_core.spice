@@ -2,13 +2,15 @@
 .include vco_tail.spice
 .include vco_bank.spice
 .include vco_varactor.spice
+.include vco_inputs.spice
 
 .subckt vco_core TANKP TANKN VTUNE B4 B3 B2 B1 B0 T3 T2 T1 T0 IREF EN NBIAS VDD VSS
 xvaractor TANKP TANKN VTUNE VARGATEP VARGATEN VDD VSS vco_varactor
 xpair PAIRP PAIRN TAIL VBN PAIRGATEP PAIRGATEN VDD VSS vco_pair
-xtail IREF EN T3 T2 T1 T0 TAIL VBN NBIAS VDD VSS vco_tail
+xtail IREF EN_CORE T3_CORE T2_CORE T1_CORE T0_CORE TAIL VBN NBIAS VDD VSS vco_tail
 xbank BANKP1 BANKP2 BANKP3 BANKP4 BANKP5 BANKP6 BANKP7 BANKP8 BANKN1 BANKN2 BANKN3 BANKN4 BANKN5 BANKN6 BANKN7 BANKN8
-+ B4 B3 B2 B1 B0 EN VOFF VON VDD VSS vco_bank
++ B4 B3 B2 B1 B0 EN_CORE VOFF VON VDD VSS vco_bank
+xinputs EN T3 T2 T1 T0 EN_CORE T3_CORE T2_CORE T1_CORE T0_CORE VSS vco_inputs
 
 * fixed tank capacitance
 * two mims across the tank, top plates on opposite nodes so that each node carries one bottom plate

@@ -440,10 +440,10 @@ def right(cell, ends, ports):
     # xcdly has ENSLOW on its bottom plate and VSS on its top plate, which lies under the tank spine
     # and so screens ENSLOW from the tank's swing; the met3 track runs on into the bottom plate
     x, y = centre(xdly["b"]), tracks["ENSLOW"]
-    point_via(cell, x, mid(xdly["b"]), "m1", "m4")
-    d.rect(cell, "m4", x - 0.25, y - 0.5, x + 0.25, mid(xdly["b"]))
+    # up from xdly on met3, so that the core's met4 screen can lie over it
+    point_via(cell, x, mid(xdly["b"]), "m1", "m3")
+    d.rect(cell, "m3", x - 0.25, y - 0.25, x + 0.25, mid(xdly["b"]))
     plate = d.mim(cell, CDLY_X, CTAIL_Y, CDLY, CDLY)
-    point_via(cell, x, y, "m3", "m4")
     track(cell, y, xs["ENSLOW"], x)
     d.rect(cell, "m3", x, y - 0.2, plate["bottom"][0] + 0.5, y + 0.2)
     # the top plate reaches out past the capm's left edge to a via stack on the VSS rail's met2,

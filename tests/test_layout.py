@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from layout import vco_core
+from layout import inputs, vco_core
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -38,3 +38,17 @@ def test_the_spine_stays_within_its_budget(spine):
     for side in ("p", "n"):
         total = sum(sheet * length / width for (s, _, _), (width, length) in spine.items() if s == side)
         assert total < 0.2
+
+
+def test_the_schematic_filters_are_the_drawn_ones():
+    text = (ROOT / "circuits" / "vco_inputs.spice").read_text()
+    capacitors = re.findall(r"^xc\w+ VSS (\w+)_CORE sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)$", text, re.M)
+    resistors = re.findall(r"^xr\w+ (\w+) \1_CORE VSS sky130_fd_pr__res_high_po w=(\S+) l=(\S+)$", text, re.M)
+    assert {name: (float(w), float(l)) for name, w, l in capacitors} == {name: (side, side) for name, side in inputs.ROWS}
+    assert {name: (float(w), float(l)) for name, w, l in resistors} == {
+        name: (inputs.RES_W, inputs.RES_L) for name, _ in inputs.ROWS}
+
+
+def test_every_piece_of_the_screen_reaches_vss():
+    # the drawing raises on a screen piece with no tie
+    vco_core.draw()
