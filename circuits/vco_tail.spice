@@ -78,6 +78,10 @@ xrearm ENSLOW ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * slow inverter, so that the switch opens over nanoseconds and leaves its channel charge on IREF
 xbbp BYPASSB BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbbn BYPASSB BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The switch's overlap carries the 8 mV of f0 ripple on IREF onto both gate lines, which then
+* stand a millivolt beyond the rails at ff, 85 C, 1.98 V; a MOS capacitor on each holds them.
+xcbypass VSS BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcbypassb VDD BYPASSB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The line sits near 0.85 V, where at ss, -40 C, 1.62 V an nmos switch cuts off before the line
 * reaches IREF. The lvt pmos sits in a well of its own on IREF, so that no body effect adds to its
 * threshold, and with its gate at VSS it charges the 5 pF within about 30 ns. The nmos width that

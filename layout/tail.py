@@ -61,7 +61,7 @@ NWELL_LEFT = (-83.6, -44.0)
 
 # right side
 RIGHT_TRACKS = {"IREF": 0, "BYPASS": 1, "VBN": 2, "BOOSTOFF": 3, "BYPASSB": 5, "NBIAS": 8}
-NWELL_RIGHT = (28.0, 76.4)
+NWELL_RIGHT = (28.0, 83.6)
 ISLAND = (24.6, 26.7)           # the bypass pmos's own n-well, on IREF
 ENSLOW_X = 32.9                  # the ENSLOW and ENBOOST lines, up to their MIMs' plates
 BYPASSP_GATE = 24.9
@@ -527,6 +527,18 @@ def right(cell, ports):
     d.rect(cell, "m3", join(xbin, xbip, "BYPASS") - 0.25, tracks["BYPASS"] - 0.2, gate + 0.25, tracks["BYPASS"] + 0.2)
     x = join(xbbn, xbbp, "BYPASSB")
     via2(cell, x, tracks["BYPASSB"])
+
+    # MOS capacitors on both lines, right of the inverter
+    xcbypass = d.mosfet(cell, "nfet_01v8", BYPASS_INVERTER + 2.5, NMOS_TOP - 4.0, 4.0, 2.5, ["VSS"] * 3,
+                        [("BYPASS", +1, 0)] * 2)
+    to_rail(cell, xcbypass, "VSS", VSS_RAIL[1] - 0.1)
+    bar_to(cell, xcbypass["bars"][("BYPASS", 1, 0)], gate)
+    xcbypassb = d.mosfet(cell, "pfet_01v8", BYPASS_INVERTER + 2.5, PMOS_BOTTOM, 4.0, 2.5, ["VDD"] * 3,
+                         [("BYPASSB", -1, 1)] * 2)
+    to_rail(cell, xcbypassb, "VDD", VDD_RAIL[0] + 0.1)
+    bar = xcbypassb["bars"][("BYPASSB", -1, 1)]
+    via1(cell, x, mid(bar))
+    d.rect(cell, "m1", x - 0.16, bar[1], bar[2], bar[3])
     d.rect(cell, "m3", BYPASSP_GATE - 0.25, tracks["BYPASSB"] - 0.2, x + 0.25, tracks["BYPASSB"] + 0.2)
 
     # xdrop from the diode column to IREF

@@ -35,7 +35,17 @@ IREF_HOPS = (-96.1, -92.3)   # via2 at each end of the m3 that takes IREF over t
 INPUTS_RIGHT = -97.0
 
 # screen regions in the tail's coordinates, each cut clear of the tail's own metal and MIMs
-SCREEN = ()
+SCREEN = (
+    ("m4", (24.0, 8.0, 84.5, 18.0)),
+    ("m3", (24.0, -3.0, 84.5, 8.5)),
+    ("m4", (24.0, 17.5, 84.5, 27.0)),
+    ("m4", (28.0, 26.5, 84.5, 55.0)),
+    ("m3", (28.0, 53.8, 84.5, 55.5)),
+    ("m4", (-84.5, 8.0, -44.0, 18.0)),
+    ("m3", (-84.5, -3.0, -44.0, 8.5)),
+    ("m3", (-84.5, 17.5, -44.0, 27.0)),
+    ("m4", (-44.0, -3.0, -16.3, 27.0)),
+)
 SCREEN_SPACE = 0.45          # m3.3ab and m4.5ab, since the screen is wider than 3 um
 
 
@@ -230,8 +240,9 @@ def screen(cell, parts, straps):
     _, _, ports, dy = next(part for part in parts if part[0] == tail.NAME)
     flat = cell.copy(NAME + "_flat").flatten()
 
-    # the delay MIM's top plate and its landing are VSS, so the met4 screen joins them
-    joined = gdstk.rectangle((tail.CDLY_X - 3.4, dy), (tail.CDLY_X + tail.CDLY, dy + tail.CTAIL_Y + tail.CDLY))
+    # the delay MIMs' top plates are VSS, so the met4 screen joins them
+    joined = [gdstk.rectangle((x, dy + tail.MIM_Y), (x + size, dy + tail.MIM_Y + size))
+              for x, size in ((tail.CDLY_X, tail.CDLY), (tail.CDLYB_X, tail.CDLYB))]
     capms = layer_of(flat, "capm")
     drawn = {}
     for metal, capm_space in (("m3", 1.34), ("m4", 0.1)):
