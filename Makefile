@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: gmid layout extract whole test check blocks plots crossings clean model model-curves
+.PHONY: gmid layout extract whole test check blocks plots crossings clean model model-curves code-step-macro
 
 # gm/ID tables of the kit's devices at the three corners
 gmid:
@@ -20,6 +20,12 @@ extract: layout
 # the main job: the whole macro at typical, mid codes, on the extracted core
 whole: extract
 	signoff sim signoff/dioptra_lc.toml whole --corner tt
+
+# the whole macro through a bank code step from B = 31 to 16 at slow_cold, against a fresh start at
+# B = 16, outside CI: about three hours of one ngspice thread
+code-step-macro: extract
+	$(PYTHON) -m dioptra_lc.code_step_macro run --out build/code_step_macro
+	$(PYTHON) -m dioptra_lc.code_step_macro read --out build/code_step_macro
 
 # the Verilog-A model, compiled for ngspice (load it with 'osdi build/model/dioptra_lc.osdi' in .spiceinit)
 model:

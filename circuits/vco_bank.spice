@@ -16,12 +16,16 @@ xswitchn bottomn B bottomp VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 
 xbiasp bottomp bias VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xbiasn bottomn bias VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
-* local inverter, minimum size
+* local inverter
 * An off cell's plates sit at VOFF, about VDD/2, and not at VDD: the swing on them would otherwise
 * put 2.2 V across the switch's gate oxide at ff, 85 C, 1.98 V. An on cell's plates sit at VON,
-* about 50 mV, so that their ripple keeps the switch's gate oxide under the supply.
+* about 70 mV, so that their ripple keeps the switch's gate oxide under the supply.
 xinvn bias B VON VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvp bias B VOFF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The pull-up is low-threshold because its source sits at VOFF, which leaves a pfet_01v8 0.83 V of
+* VSG at ss, -40 C, 1.62 V, under its threshold, so the plates took 20 us to rise. At 0.84/0.35 it
+* brings both plates within 0.1 V of VOFF in 78 ns there, about three times their RC through the
+* 93 kohm resistors. Magic needs l >= 0.35 on an lvt pfet.
+xinvp bias B VOFF VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * code line decoupling, returned to VON so that the gate oxide stays under the supply
 xdecap VON B VON VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -30,12 +34,15 @@ xdecap VON B VON VSS sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 p
 
 .subckt vco_bank TANKP_1 TANKP_2 TANKP_3 TANKP_4 TANKP_5 TANKP_6 TANKP_7 TANKP_8 TANKN_1 TANKN_2 TANKN_3 TANKN_4 TANKN_5 TANKN_6 TANKN_7 TANKN_8 B4 B3 B2 B1 B0 EN VOFF VON VDD VSS
 
-* plate bias, VDD/2 for off cells and about 50 mV for on cells while enabled
-* 47 kohm each side, 19 uA at 1.8 V; disabled, both rise to VDD and the divider draws nothing
-xoffhigh VDD VOFF VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xofflow VOFF VON VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xonlow VON FOOT VSS sky130_fd_pr__res_high_po w=0.35 l=2.5
-xfoot FOOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* plate bias, VDD/2 for off cells and about 70 mV for on cells while enabled
+* Every plate that a code step moves draws its charge through the divider, about 2 pC for 15 cells.
+* With 47 kohm legs VOFF sagged by 0.15 V and the off-going plates took 560 ns to settle at
+* slow_cold, so the legs are about 13 kohm (65 uA at 1.8 V) and the foot is wide enough to keep VON.
+* Disabled, both rise to VDD and the divider draws nothing.
+xoffhigh VDD VOFF VSS sky130_fd_pr__res_high_po w=0.35 l=12.5
+xofflow VOFF VON VSS sky130_fd_pr__res_high_po w=0.35 l=12.5
+xonlow VON FOOT VSS sky130_fd_pr__res_high_po w=1.41 l=3
+xfoot FOOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xoffcap VOFF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xoncap VON VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -194,6 +194,15 @@ def settling_time(t, v, start, stop, period, cycles=5, tolerance=0.01):
     Each window holds a whole number of carrier periods, so that its mean takes out the carrier and a
     coupled gate's bias can be timed as well as a quiet node.
     """
+    edges, means, window = window_means(t, v, start, stop, period, cycles)
+    outside = np.nonzero(np.abs(means - means[-1]) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    return float(edges[outside[-1]] + window - start)
+
+
+def window_means(t, v, start, stop, period, cycles=5):
+    """Start times and means of v over consecutive windows of whole carrier periods from start to stop."""
     t, v = _checked(t, v)
     if not period > 0:
         raise MeasureError(f"the carrier period must be positive, not {period!r}")
@@ -207,11 +216,41 @@ def settling_time(t, v, start, stop, period, cycles=5, tolerance=0.01):
         if len(part_t) < 2:
             raise MeasureError(f"the window at {low:g} s holds fewer than two points")
         means.append(np.trapezoid(part_v, part_t) / (part_t[-1] - part_t[0]))
-    means = np.array(means)
-    outside = np.nonzero(np.abs(means - means[-1]) > tolerance)[0]
+    return edges, np.array(means), window
+
+
+def code_edges(t, code, vdd):
+    """Times where a code line crosses half the supply, as (falling, rising) arrays."""
+    t, code = _checked(t, code)
+    level = code - vdd / 2
+    return crossings(t, level, t[0], t[-1], rising=False), crossings(t, level, t[0], t[-1], rising=True)
+
+
+def plate_settling(t, plate, line, start, stop, period, tolerance, guard, cycles=10):
+    """Time from a code edge until a bank plate stays within tolerance of the bias line it goes to.
+
+    Both are averaged over windows of whole carrier periods, which take out the tank swing that the
+    plate carries. The line's value is its mean over the last window before stop, and it must have
+    held within a tenth of the tolerance over the last guard seconds; the plate must be settled by
+    then too, or the run is too short to time it and no figure is given.
+    """
+    edges, lines, window = window_means(t, line, start, stop, period, cycles)
+    _, plates, _ = window_means(t, plate, start, stop, period, cycles)
+    target = lines[-1]
+    late = edges >= stop - guard
+    if late.sum() < 2:
+        raise MeasureError(f"the guard of {guard:g} s holds fewer than two windows of {window:g} s")
+    drift = np.abs(lines[late] - target).max()
+    if drift > tolerance / 10:
+        raise MeasureError(f"the bias line still moved {drift:.3g} V in the last {guard:g} s before {stop:g} s")
+    outside = np.nonzero(np.abs(plates - target) > tolerance)[0]
     if len(outside) == 0:
         return 0.0
-    return float(edges[outside[-1]] + window - start)
+    settle = float(edges[outside[-1]] + window - start)
+    if settle > stop - guard - start:
+        raise MeasureError(f"the plate is {plates[-1] - target:+.3g} V from its line {stop - start:g} s after the "
+                           f"edge at {start:g} s: not settled {guard:g} s before the end of the phase")
+    return settle
 
 
 def oscillation(t, v, window=WINDOW, floor=FLOOR, tolerance=TOLERANCE, trapezoidal=False):

@@ -139,6 +139,37 @@ def tuning(args):
     })
 
 
+# An off cell whose plates are 0.1 V short of VOFF reads 0.1 fF high at slow_cold, so 15 such cells
+# put the frequency 0.033% low (benches/blocks/bank_plate.sp), and 0.15 V would take the whole 0.05%.
+PLATE_TOLERANCE = 0.1
+# the bias line and the plate must both be settled this long before the next edge
+PLATE_GUARD = 100e-9
+PLATES = [f"plate{bit}{side}" for bit in (3, 2, 1, 0) for side in "pn"]
+
+
+def code_step(args):
+    table = measure.collapse_repeats(measure.read_table(_folder(args) / "code_step.txt",
+                                                        ["time", "vtank", "code", "voff", "von", *PLATES]))
+    t, vdd = table["time"], _vdd(args)
+    falling, rising = measure.code_edges(t, table["code"], vdd)
+    if len(falling) != 1 or len(rising) != 1:
+        raise MeasureError(f"the code line has {len(falling)} falling and {len(rising)} rising edges, not one of each")
+    edges = sorted([(falling[0], "off", "voff"), (rising[0], "on", "von")])
+    stops = [edges[1][0], t[-1]]
+    period = 1 / measure.frequency(t, table["vtank"], t[0], t[-1])
+    figures = {}
+    for (edge, name, line), stop in zip(edges, stops):
+        amplitude = measure.amplitude(t, table["vtank"], stop - WINDOW, stop)
+        if amplitude < measure.FLOOR:
+            raise MeasureError(f"the tank drive is {amplitude:.3g} V at {stop:g} s: dead")
+        figures[f"plate_settle_{name}_ns"] = 1e9 * max(
+            measure.plate_settling(t, table[plate], table[line], edge, stop, period, PLATE_TOLERANCE, PLATE_GUARD)
+            for plate in PLATES)
+        figures[f"{line}_v"] = float(np.mean(table[line][(t >= stop - WINDOW) & (t <= stop)]))
+    figures["plate_settle_ns"] = max(figures["plate_settle_off_ns"], figures["plate_settle_on_ns"])
+    _show(figures)
+
+
 def _netlist(args):
     path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
     if not path:
@@ -155,7 +186,7 @@ def phase_noise(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["whole", "startup", "tuning", "phase_noise"])
+    parser.add_argument("bench", choices=["whole", "startup", "tuning", "phase_noise", "code_step"])
     parser.add_argument("--dir")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
@@ -168,7 +199,9 @@ def main(argv=None):
     parser.add_argument("--netlist", help="cell netlist of the run (default: $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
     try:
-        {"whole": whole, "startup": startup, "tuning": tuning, "phase_noise": phase_noise}[args.bench](args)
+        benches = {"whole": whole, "startup": startup, "tuning": tuning, "phase_noise": phase_noise,
+                   "code_step": code_step}
+        benches[args.bench](args)
     except (MeasureError, leeson.EstimateError) as error:
         print(f"no figures: {error}", file=sys.stderr)
         return 1

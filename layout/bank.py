@@ -108,12 +108,12 @@ def riser(cell, x, y):
     d.rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
-def resistor(cell, side, x, y, l, segments):
+def resistor(cell, side, x, y, l, segments, width=0.35):
     """A horizontal res_high_po whose near ends face the axis on either side."""
     if side > 0:
-        return d.res_high_po(cell, x, y, 0.35, l, segments, RES_SPACE, horizontal=True)
+        return d.res_high_po(cell, x, y, width, l, segments, RES_SPACE, horizontal=True)
     scratch = gdstk.Cell("scratch")
-    ends = d.res_high_po(scratch, x, y, 0.35, l, segments, RES_SPACE, horizontal=True)
+    ends = d.res_high_po(scratch, x, y, width, l, segments, RES_SPACE, horizontal=True)
     for polygon in scratch.polygons:
         cell.add(polygon.mirror((0, 0), (0, 1)))
     return {key: flip(box) for key, box in ends.items()}
@@ -170,14 +170,14 @@ def draw_cell(cell, y, bit):
     von = d.rect(cell, "m1", -TRACKS[1][1], y + 0.25, decap["strips"][-1][1][2], y + 0.6)
 
     # inverter: pfet at x > 0 with its n-tap, nfet at x < 0
-    pfet = d.mosfet(cell, "pfet_01v8", INVERTER_X, y + ROW_TOP - 0.84, 0.84, 0.15,
+    pfet = d.mosfet(cell, "pfet_01v8_lvt", INVERTER_X, y + ROW_TOP - 0.84, 0.84, 0.35,
                     ["bias", "VOFF"], [("B", +1, 0)], lone=(0,))
     nfet = d.mosfet(cell, "nfet_01v8", -INVERTER_X - 0.73, y + ROW_TOP - 0.42, 0.42, 0.15,
                     ["VON", "bias"], [("B", +1, 0)], lone=(0,))
     d.tap(cell, "n", (NTAP[0], y + ROW_TOP - 0.84, NTAP[1], y + ROW_TOP))
     # nsdm.1: one implant from the decap to the n-tap
     d.rect(cell, "nsdm", decap["box"][2] - 0.1, y + ROW_TOP - 0.965, NTAP[0], y + ROW_TOP + 0.125)
-    d.rect(cell, "nwell", NTAP[0] - 0.18, y + ROW_TOP - 1.04, INVERTER_X + 0.93, y + ROW_TOP + 0.2)
+    d.rect(cell, "nwell", NTAP[0] - 0.18, y + ROW_TOP - 1.04, pfet["diffusion"][2] + 0.2, y + ROW_TOP + 0.2)
     d.rect(cell, "m1", NTAP[0], y + 0.25, NTAP[1], y + ROW_TOP - 0.84)
     vdd = d.rect(cell, "m1", NTAP[0], y + 0.25, TRACKS[2][1], y + 0.6)
     voff = d.rect(cell, "m1", pfet["strips"][1][1][0], y + 1.2, TRACKS[1][1], y + 1.55)
@@ -233,9 +233,9 @@ def draw_divider(cell):
         d.via_stack(cell, (lx0 - 0.2, 13.4, lx1 + 0.2, 14.2), "m2", "m4")
 
     # xoffhigh and xofflow at x > 0, xonlow at x < 0, near ends towards the code lines
-    high = resistor(cell, +1, 14.7, 2.5, 50, 2)
-    low = resistor(cell, +1, 14.7, 5.0, 50, 2)
-    onlow = resistor(cell, -1, 14.7, 5.75, 2.5, 1)
+    high = resistor(cell, +1, 14.7, 2.5, 12.5, 2)
+    low = resistor(cell, +1, 14.7, 5.0, 12.5, 2)
+    onlow = resistor(cell, -1, 14.7, 5.75, 3.0, 1, width=1.41)
     lines = ((high["a"], +1, "VDD"), (high["b"], +1, "VOFF"), (low["a"], +1, "VOFF"), (low["b"], -1, "VON"))
     for pad, side, net in lines:
         x0, x1 = track(side, net)
@@ -245,7 +245,7 @@ def draw_divider(cell):
     d.rect(cell, "m1", near[0], near[1], track(-1, "VON")[1], near[3])
 
     # xfoot beside xonlow: sources to the rail, FOOT up on met2, EN down to the bottom edge
-    foot = d.mosfet(cell, "nfet_01v8", -22.0, 2.0, 0.5, 0.15, ["VSS", "FOOT", "VSS"], [("EN", +1, 0)] * 2)
+    foot = d.mosfet(cell, "nfet_01v8", -22.0, 2.0, 2.0, 0.15, ["VSS", "FOOT", "VSS"], [("EN", +1, 0)] * 2)
     for net, strip in foot["strips"]:
         if net == "VSS":
             d.rect(cell, "m1", strip[0], 0.5, strip[2], strip[3])
@@ -254,8 +254,8 @@ def draw_divider(cell):
     fx = (strip[0] + strip[2]) / 2
     via1(cell, fx, 1.95)
     far = onlow["b"]
-    d.rect(cell, "m2", fx - 0.14, 1.765, fx + 0.14, 6.2)
-    d.rect(cell, "m2", fx - 0.14, 5.6, far[2], 6.2)
+    d.rect(cell, "m2", fx - 0.14, 1.765, fx + 0.14, mid_y(far) + 0.3)
+    d.rect(cell, "m2", fx - 0.14, mid_y(far) - 0.3, far[2], mid_y(far) + 0.3)
     via1(cell, (far[0] + far[2]) / 2, mid_y(far))
     bar = foot["bars"][("EN", +1, 0)]
     d.rect(cell, "m1", -24.0, bar[1], bar[2], bar[3])
