@@ -84,6 +84,10 @@ def frequency_at(table, end):
     return measure.frequency(t, v, end - WINDOW, end, trapezoidal=True)
 
 
+def amplitude_at(table, end):
+    return measure.amplitude(table["time"], table["vtank"], end - WINDOW, end)
+
+
 def read(folder):
     columns = ["time", "vtank", "voff", "von"]
     fresh = measure.collapse_repeats(measure.read_table(folder / "fresh.txt", columns))
@@ -101,6 +105,7 @@ def read(folder):
     for after in READINGS:
         name = f"{after * 1e6:g}".replace(".", "p")
         figures[f"error_{name}us_pct"] = 100 * (frequency_at(step, STEP_AT + after) / reference - 1)
+        figures[f"amp_error_{name}us_pct"] = 100 * (amplitude_at(step, STEP_AT + after) / amplitude - 1)
     for line in ("voff", "von"):
         inside = step["time"] >= step["time"][-1] - WINDOW
         figures[f"{line}_end_v"] = float(step[line][inside].mean())

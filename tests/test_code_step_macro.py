@@ -38,6 +38,7 @@ def test_readings_against_the_fresh_start(tmp_path, capsys, short):
     assert float(found["before_ghz"]) == pytest.approx(F_OLD / 1e9, rel=1e-4)
     assert float(found["error_0p04us_pct"]) == pytest.approx(100 * SHIFT, abs=0.003)
     assert float(found["error_0p1us_pct"]) == pytest.approx(0, abs=0.003)
+    assert float(found["amp_error_0p1us_pct"]) == pytest.approx(0, abs=0.01)
 
 
 def test_no_reading_without_a_live_fresh_start(tmp_path, capsys, short):
