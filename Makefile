@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: gmid layout extract whole test check blocks plots crossings clean model model-curves code-step-macro
+.PHONY: gmid layout extract whole test check blocks plots crossings clean model model-curves code-step-macro pushing-sweep
 
 # gm/ID tables of the kit's devices at the three corners
 gmid:
@@ -26,6 +26,11 @@ whole: extract
 code-step-macro: extract
 	$(PYTHON) -m dioptra_lc.code_step_macro run --out build/code_step_macro
 	$(PYTHON) -m dioptra_lc.code_step_macro read --out build/code_step_macro
+
+# pushing by IREF and the least nmos channel voltage against the tail code at slow_cold, outside CI:
+# 16 runs of 80 ns of the extracted macro, about 22 minutes on two cores; LABEL names the rows
+pushing-sweep: extract
+	$(PYTHON) -m dioptra_lc.pushing_sweep --corner slow_cold --label $(LABEL) --jobs 2
 
 # the Verilog-A model, compiled for ngspice (load it with 'osdi build/model/dioptra_lc.osdi' in .spiceinit)
 model:

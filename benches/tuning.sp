@@ -15,7 +15,10 @@ xdut vdd 0 en iref vtune b4 b3 b2 b1 b0 t3 t2 t1 t0 outp outn dioptra_lc
 * phase error (0.18% at 10 ps), which leaves under 0.01%.
 * At slow_cold the bias of the pair gates still relaxes after the kick (about 30 ns), so these
 * points read up to 0.6% below the settled frequency there; the band and overlap rows take that.
-ikick xdut.tankn xdut.tankp pulse(0 10m 0.2n 20p 20p 100p)
+* The kick is 10 mA for 100 ps, and 9.2 mA at slow_cold, where the settled swing at mid codes is
+* 0.70 V against 0.77 V at tt: a full kick there overshoots to 0.765 V and decays over about 10 ns.
+.param kick = {vdd < 1.71 ? 9.2m : 10m}
+ikick xdut.tankn xdut.tankp pulse(0 {kick} 0.2n 20p 20p 100p)
 
 .save v(xdut.tankp) v(xdut.tankn)
 .control

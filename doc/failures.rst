@@ -224,3 +224,85 @@ Phase noise, attempt 2: a filter on the mirror's gate line (screened, not built)
    single 4 um nmos bypass did not conduct at ss, -40 C and 1.62 V and left the line 28 mV low.
    The attempt was not drawn. The next one opens the bypass on a delay of its own, after the tail
    has settled, with slow edges.
+
+Phase noise, attempt 3: the pair's gate bias from the supply (design review D10)
+   VBN was set from the tail's target voltage, while the tank common mode sits a PMOS VSG below VDD
+   and falls at ss, -40 C. At slow_cold the NMOS gates' DC stood about 0.32 V above their drains,
+   the drain came within 26 mV of the tail at the bottom of each swing, and the pair's capacitance
+   followed the amplitude. The pushing sweep (doc/pushing_sweep.csv, label replica_bias, written by
+   dioptra_lc/pushing_sweep.py on the extracted core as it was before this change) shows the
+   mechanism: at slow_cold the pushing by IREF falls from +43 MHz/mA at T = 0 to -248 at T = 8 and
+   -413 at T = 15, in step with the least NMOS drain-source voltage over a cycle (150, 19 and
+   -7 mV). VBN now comes from a divider at 0.54 of the supply (0.873, 0.976 and 1.075 V at
+   slow_cold, tt and fast_hot), so that it follows the tank common mode. The same sweep on the
+   drawn and extracted core with this bias (label divider_bias) reads -5.7 MHz/mA at T = 8 and
+   -201 at T = 15, with the least drain-source voltage at 72 and 17 mV; the whole bench prints that
+   voltage and the project row nmos_vds_min holds it at 50 mV or more at mid codes at every corner.
+   Two faults came with the divider and were mended before it was drawn. At 0.54 VDD the NMOS half
+   conducts too little after an enable edge to pull the tank down from VDD quickly, so a second
+   slow copy of EN now shorts the upper resistor for about 30 ns (xboost). A 0.15 um enable switch
+   of this width leaked 0.82 uA through the divider at fast_hot with EN low; it is now 0.3 um long.
+
+Phase noise, attempt 4: the mirror's gate line filtered, with a bypass released after the tail settles
+   With VBN mended, the mirror diode's flicker noise through the remaining pushing was the largest
+   term. The fifteen fixed units now take their gates from a line of their own, MIRROR, fed from
+   the diode through 1.2 Mohm of res_high_po with 5 pF of lvt MOS capacitance, a pole near 27 kHz.
+   The trim legs stay on the diode's line, so a change of T still settles in nanoseconds. A bypass
+   holds the line on the diode from each enable edge until a slow copy of EN crosses an inverter,
+   80 to 110 ns later, when the tail has settled (attempt 2 released it at the end of the boost, and
+   left the line 6 to 8 mV off). Three faults of the bypass were met on the way. An nmos switch alone
+   hardly conducts with its source near 0.85 V at ss, -40 C, 1.62 V, so a pmos lvt switch lies in
+   parallel, in an n-well of its own on IREF so that its body effect does not switch it off. Fast
+   edges on the two gates put their overlap charge onto the line when the bypass opens: the pmos
+   gate now comes from a slow inverter and the nmos width is set so that the two charges cancel,
+   which leaves the line within 0.2 mV of its operating point 20 ns after release (bias bench,
+   line_release_mv). The varactors' gate bias resistors fell from 10.7 to 5.2 um (about 5.5 kohm),
+   which lowers their noise on the gates below the corner with the gate capacitance. Drawn and
+   extracted, the estimate at mid codes reads -120.0 dBc/Hz at slow_cold, -117.1 at tt and -118.1
+   at fast_hot, with the IREF pushing at slow_cold at -15.2 MHz/mA.
+
+Phase-noise estimate: a flicker corner that jumped with the bias
+   The old estimate read the flicker corner from the noise spectrum at 100 MHz. At ss, 85 C, 1.62 V
+   with high passives (the trimmed codes B = 5, T = 10) the thermal noise of the varactor gate
+   resistors makes a shelf that ends near 10 MHz, which that reading took for the corner: 9.8 MHz,
+   and -104.4 dBc/Hz, against 9 kHz with a 1% change of bias. The corner now comes from a fit of a
+   white and a 1/f part between 1 kHz and 1 MHz (leeson.flicker_corner_fit), below the gate
+   coupling corner; the reading at 100 MHz is still printed, as fc_100mhz_khz. The pair bias noise
+   is now applied at the mean of the two gates: a differential offset of 10 mV either way on the
+   pair's gates, forced in a transient, left the frequency at 2.27721 GHz against 2.27706 GHz with
+   none, so only the common part pushes.
+
+Bypass gate line over 1.98 V at fast_hot
+   With the bypass inverter drawn under the spine, BYPASSB reached 2.035 V at fast_hot in the oxide
+   bench, from the tank's ripple through the spine body and from IREF through the pmos switch's gate
+   overlap. The screen over the tail's logic was extended over the inverter, and MOS capacitors to
+   VSS on BYPASS and to VDD on BYPASSB hold both lines.
+
+Oxide row, attempt 3: a screen over the tail's logic and filters on the logic inputs
+   At fast_hot the logic inputs held at VDD carried 3 to 16 mV of tank ripple, almost all of it from
+   the spine body over the tail: 2.0 fF onto EN, 1.0 fF onto T0, 5.0 fF onto ENSLOW and 0.4 to
+   0.5 fF onto ENB and each inverted code line. Where the spine crosses the tail, a VSS screen on
+   met3 and met4 now lies over the enable logic, the delay lines and the trim channels, and the slow
+   enable nodes rise on met3 under it. What the screen leaves on EN comes through the pair's MIM
+   edge, and the trim lines pick up the ripple of IREF through the trim switches. A new block,
+   vco_inputs, puts 2.1 kohm of res_high_po and a MIM to VSS on each of EN (30 um) and T3 to T0
+   (12 um). On the extracted core the oxide bench now reads 1.9804 V at fast_hot: 0.4 mV of ripple
+   on the slow enable node above a 1.98 V supply, which the bench prints to the millivolt as 1.980.
+
+Bank plates settling over 20 us at slow_cold (design review D11)
+   An off-going bank cell's plates are pulled up to VOFF by the cell's local inverter. Its
+   pfet_01v8 had 0.83 V of VSG at ss, -40 C, 1.62 V, under its threshold there, and the plates took
+   about 20 us to settle, while an off cell reads about 0.7 fF more with its plates low. The code-step
+   run behind the hold time of doc/trim.rst ended at 900 ns and measured against its own end, so it
+   could not see this. The pull-up is now a pfet_01v8_lvt 0.84/0.35, and the divider that sets VOFF
+   and VON is four times stiffer, so that 15 cells turning off at once do not drag it. The bank bench
+   benches/code_step.sp turns 15 cells off and on again with the tank running and reads the plates'
+   settling within 0.1 V of their line at every corner (row code_step_settle against the tester's
+   1 us hold); the whole macro's code step at slow_cold, read against a fresh start at the new
+   codes, is in doc/trim.rst.
+
+Tuning points unsettled at slow_cold with the supply-referred VBN
+   With VBN from the divider, the 1 pC kick that starts each tuning point took the tank at
+   slow_cold to 0.765 V against 0.70 V settled, and the overshoot decayed over about 10 ns, so the
+   last two windows of a 9 ns point differed by 2.02% at B = 18, VTUNE = 1.8 V and the bench gave no
+   figures. The kick is now 9.2 mA for 100 ps at slow_cold, sized to that corner's swing.
