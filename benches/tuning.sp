@@ -10,21 +10,25 @@
 xdut vdd 0 en iref vtune b4 b3 b2 b1 b0 t3 t2 t1 t0 outp outn dioptra_lc
 
 * differential kick of 1 pC, so that the tank starts near its final amplitude
-* Each point is a 9 ns run at steps of 10 ps: the kick's overshoot of up to 7% has decayed by 5 ns,
+* Each point is a 9 ns run (11 ns at slow_cold, below) at steps of 10 ps: the kick's overshoot of up to 7% has decayed by 5 ns,
 * the post compares the amplitude of the last two 2 ns windows and corrects the trapezoidal rule's
 * phase error (0.18% at 10 ps), which leaves under 0.01%.
 * At slow_cold the bias of the pair gates still relaxes after the kick (about 30 ns), so these
 * points read up to 0.6% below the settled frequency there; the band and overlap rows take that.
-* The kick is 10 mA for 100 ps, and 9.2 mA at slow_cold, where the settled swing at mid codes is
-* 0.70 V against 0.77 V at tt: a full kick there overshoots to 0.765 V and decays over about 10 ns.
-.param kick = {vdd < 1.71 ? 9.2m : 10m}
-ikick xdut.tankn xdut.tankp pulse(0 {kick} 0.2n 20p 20p 100p)
+ikick xdut.tankn xdut.tankp pulse(0 10m 0.2n 20p 20p 100p)
 
 .save v(xdut.tankp) v(xdut.tankn)
 .control
 set wr_singlescale
 set wr_vecnames
 let supply = @vsupply[dc]
+* At slow_cold the swing overshoots to about 0.76 V 2 ns after the kick, whatever the kick, and
+* falls to 0.71 V by 9 ns as the pair's gate bias relaxes: the last two windows of a 9 ns point
+* differed by 2.1% at B = 18, VTUNE = 1.8 V. Points there run 11 ns.
+let stop = 9e-9
+if supply < 1.71
+  let stop = 11e-9
+end
 
 * every bank code at both ends of the tune range
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -47,7 +51,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   foreach millivolts 0 1800
     let volts = $millivolts / 1000
     alter vtune dc = $&volts
-    tran 2p 9n 0 10p
+    tran 2p $&stop 0 10p
     let vtank = v(xdut.tankp) - v(xdut.tankn)
     wrdata tune_{$code}_{$millivolts}.txt vtank
     destroy all
@@ -63,7 +67,7 @@ alter vb0 dc = 0
 foreach millivolts 450 750 900 1050 1350
   let volts = $millivolts / 1000
   alter vtune dc = $&volts
-  tran 2p 9n 0 10p
+  tran 2p $&stop 0 10p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   wrdata tune_mid_{$millivolts}.txt vtank
   destroy all

@@ -110,6 +110,28 @@ def frequency(t, v, start, stop, trapezoidal=False):
     return omega / (2 * math.pi)
 
 
+def frequency_settling(t, v, start, stop, window, tolerance):
+    """Time after start from which the frequency of each window stays within tolerance of the last's.
+
+    The windows have a fixed length and end at stop; the last one is the reference. A window with too
+    few zero crossings to give a frequency counts as outside. The result is the end of the latest
+    window outside the tolerance, so its resolution is one window.
+    """
+    if not stop - start >= 2 * window > 0:
+        raise MeasureError(f"{start:g} to {stop:g} s holds fewer than two windows of {window:g} s")
+    reference = frequency(t, v, stop - window, stop, trapezoidal=True)
+    end = stop - window
+    while end - window >= start - 1e-15:
+        try:
+            inside = abs(frequency(t, v, end - window, end, trapezoidal=True) / reference - 1) <= tolerance
+        except MeasureError:
+            inside = False
+        if not inside:
+            return end - start
+        end -= window
+    return 0.0
+
+
 def amplitude(t, v, start, stop):
     """Differential peak amplitude: half the peak-to-peak in the window."""
     t, v = _window(t, v, start, stop)

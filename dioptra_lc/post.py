@@ -76,6 +76,8 @@ def whole(args):
     _show(figures)
 
 
+FREQ_WINDOW = 5e-9
+FREQ_TOLERANCE = 5e-4
 BIAS_NODES = ["vcommon", "vbn", "nbias", "buffer_bias", "pair_gate", "varactor_gate", "bank_off", "bank_on",
               "divider_input", "tail", "mirror"]
 
@@ -95,6 +97,11 @@ def startup(args):
             stop = args.low if name == "first" else t[-1]
             figures[f"settle_{node}_{name}_ns"] = measure.settling_time(
                 t, table[node], edge, stop, 1 / freq, tolerance=args.settle) * 1e9
+    # time until the frequency stays within 0.05% of its value over the last window before EN falls
+    # or the run ends, in windows of FREQ_WINDOW
+    for name, edge, stop in (("first", args.edge, args.low), ("reenable", args.again, t[-1])):
+        figures[f"freq_settle_{name}_ns"] = 1e9 * measure.frequency_settling(
+            t, v, edge, stop, FREQ_WINDOW, FREQ_TOLERANCE)
     figures["t90_ns"] = max(figures["t90_first_ns"], figures["t90_reenable_ns"])
     figures["amp_vpk"] = amplitude["reenable"]
 

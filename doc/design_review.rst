@@ -171,3 +171,63 @@ below was shown with a worked case on the first cut's own runs.
        extracted macro took 71 core-minutes in the signoff run of 2026-12-25.
      - CPU times and CI wall time in the README; tests/test_fold.py; tests/test_measure.py
        (trapezoidal correction).
+
+Review of the extracted macro
+-----------------------------
+
+The drawn and extracted macro, with two rows missed, was read against its own waveforms, and the
+plan's last two sections (closing the phase-noise miss, and the frequency-lock search) were read
+again. Each finding below was shown with a worked case. D12 and D13 concern the frequency-lock
+search, which is not built yet; they stay open here and in signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D10
+     - At slow_cold the NMOS half is driven into deep triode once a cycle: at mid codes the least
+       NMOS drain-source voltage over a cycle was 26 mV with the gate 1.01 V above the drain, because
+       VBN followed the tail's target voltage while the tank common mode fell with the PMOS VSG. The
+       pair's capacitance then followed the amplitude and the IREF pushing read -265 MHz/mA.
+     - high
+     - VBN from a divider at 0.54 of the supply, with an enable boost (doc/failures.rst, attempt 3);
+       then the mirror's fixed units on a filtered gate line with a bypass released after the tail
+       settles, and the varactor gate bias halved (attempt 4). The pushing against T at slow_cold
+       before and after is in doc/pushing_sweep.csv (``make pushing-sweep``).
+     - whole bench at every corner (nmos_vds_min_v, project row nmos_vds_min); phase_noise bench at
+       every corner with each term and the pushing; trim bench (trim_phase_noise) at every corner.
+   * - D11
+     - An off-going bank cell's plates took about 20 us to settle at slow_cold, because the cell's
+       pfet_01v8 pull-up had 0.83 V of VSG there; an off cell reads about 0.7 fF more with its
+       plates low, so a step of 15 cells read about 0.25% off for microseconds.
+     - medium
+     - pfet_01v8_lvt 0.84/0.35 pull-up, redrawn; the plate-bias divider four times stiffer; the
+       whole macro's code step at slow_cold read against a fresh start (doc/trim.rst).
+     - code_step bench at every corner (row code_step_settle against the tester's 1 us hold);
+       dioptra_lc/code_step_macro.py, run outside CI (``make code-step-macro``).
+   * - D12
+     - Counting a window of the frequency-lock search in ngspice costs more CPU than CI has, and a
+       filtered bias line relaxing over microseconds cannot be shown settled with the tank running.
+     - high
+     - For the bias line, built: the filtered mirror line is judged against its operating point
+       20 ns after the bypass opens, and its settling from the enable edge and after a change of T
+       is shown with the tail network alone. For the search: open, with the frequency-lock search.
+     - bias bench at every corner (rows bias_settle_enable, bias_settle_code, bias_line_release);
+       startup bench (row startup_mirror_line). The search's benches are not built.
+   * - D13
+     - A TSPC divide-by-2 clocked at 2.77 GHz pushes its precharged nodes to 2.34 V at fast_hot.
+     - medium
+     - Open, with the frequency-lock search: the prescaler is not built yet.
+     - not built; listed in signoff/pending.
+   * - D14
+     - The tank spine's inductance is in no netlist: about 0.5 nH/mm differential, 0.08 nH to the
+       bank on average, lowering the frequency by about 0.25% at B = 31.
+     - low
+     - The estimate and its effect on the band and the bank step are stated in the README; the
+       drawing is unchanged.
+     - README (Layout).

@@ -302,7 +302,8 @@ Bank plates settling over 20 us at slow_cold (design review D11)
    codes, is in doc/trim.rst.
 
 Tuning points unsettled at slow_cold with the supply-referred VBN
-   With VBN from the divider, the 1 pC kick that starts each tuning point took the tank at
-   slow_cold to 0.765 V against 0.70 V settled, and the overshoot decayed over about 10 ns, so the
-   last two windows of a 9 ns point differed by 2.02% at B = 18, VTUNE = 1.8 V and the bench gave no
-   figures. The kick is now 9.2 mA for 100 ps at slow_cold, sized to that corner's swing.
+   With VBN from the divider, each tuning point at slow_cold overshoots to about 0.76 V 2 ns after
+   its kick and falls towards 0.70 V as the pair's gate bias relaxes, so the last two windows of a
+   9 ns point differed by 2.02% at B = 18, VTUNE = 1.8 V and the bench gave no figures. A kick of
+   9.2 mA in place of 10 mA made no difference (2.09%): the overshoot is the bias, not the kick.
+   Points at slow_cold now run 11 ns; the other corners keep 9 ns.

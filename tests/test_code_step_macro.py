@@ -12,7 +12,7 @@ STEP_AT = 30e-9
 @pytest.fixture
 def short(monkeypatch):
     monkeypatch.setattr(macro, "STEP_AT", STEP_AT)
-    monkeypatch.setattr(macro, "READINGS", (40e-9, 100e-9))
+    monkeypatch.setitem(macro.STEPS["bank"], "readings", (40e-9, 100e-9))
 
 
 def write(path, t, frequency, amplitude=0.7):
@@ -39,6 +39,20 @@ def test_readings_against_the_fresh_start(tmp_path, capsys, short):
     assert float(found["error_0p04us_pct"]) == pytest.approx(100 * SHIFT, abs=0.003)
     assert float(found["error_0p1us_pct"]) == pytest.approx(0, abs=0.003)
     assert float(found["amp_error_0p1us_pct"]) == pytest.approx(0, abs=0.01)
+    # SHIFT is 0.25%, over the 0.05% bar until 70 ns after the step; the reading has 5 ns windows
+    assert 70 <= float(found["settle_0p05pct_ns"]) <= 75
+
+
+def test_tail_step_decks(tmp_path, monkeypatch):
+    monkeypatch.setattr(macro, "EXTRACTED", tmp_path / "core.spice")
+    (tmp_path / "core.spice").write_text("* core\n")
+    macro.write_decks(tmp_path, "tt", "tail")
+    step = (tmp_path / "step.sp").read_text()
+    assert "b4 b3 b2 b1 b0 step3 step2 step1 step0" in step
+    assert "tail=8" in step and "bank=16" in step
+    # T = 8 to 7 toggles all four bits: bit 3 falls, bits 2 to 0 rise
+    assert "vstep3 step3_drive 0 pwl(0 1.8 " in step and "vstep0 step0_drive 0 pwl(0 0.0 " in step
+    assert "tail=7" in (tmp_path / "fresh.sp").read_text()
 
 
 def test_no_reading_without_a_live_fresh_start(tmp_path, capsys, short):
@@ -51,6 +65,6 @@ def test_no_reading_without_a_live_fresh_start(tmp_path, capsys, short):
 
 def test_no_reading_from_a_step_run_that_ended_early(tmp_path, capsys, monkeypatch, short):
     runs(tmp_path)
-    monkeypatch.setattr(macro, "READINGS", (40e-9, 200e-9))
+    monkeypatch.setitem(macro.STEPS["bank"], "readings", (40e-9, 200e-9))
     assert macro.main(["read", "--out", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""

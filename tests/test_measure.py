@@ -340,3 +340,26 @@ def test_least_channel_voltage_refuses_bad_input():
     broken[5] = math.nan
     with pytest.raises(measure.MeasureError):
         measure.least_channel_voltage(t, [broken], tail, 0, 10e-9)
+
+
+def test_frequency_settling_of_a_chirp():
+    """A tone whose frequency relaxes from 1% high with a 20 ns time constant reaches 0.05% after
+    20 ns * ln(20) = 59.9 ns; the answer is the end of a 5 ns window, so it lies within one window."""
+    t = np.linspace(0, 200e-9, 40001)
+    f0 = 2.4e9
+    f = f0 * (1 + 0.01 * np.exp(-t / 20e-9))
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+    found = measure.frequency_settling(t, np.sin(phase), 0, 200e-9, 5e-9, 5e-4)
+    assert 55e-9 <= found <= 70e-9
+
+
+def test_frequency_settling_counts_a_silent_window_as_outside():
+    t = np.linspace(0, 100e-9, 20001)
+    v = np.where(t < 30e-9, 0.0, np.sin(2 * np.pi * 2.4e9 * t))
+    assert measure.frequency_settling(t, v, 0, 100e-9, 5e-9, 5e-4) == pytest.approx(30e-9, abs=5.1e-9)
+
+
+def test_frequency_settling_refuses_a_short_run():
+    t = np.linspace(0, 8e-9, 1601)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_settling(t, np.sin(2 * np.pi * 2.4e9 * t), 0, 8e-9, 5e-9, 5e-4)
