@@ -28,7 +28,7 @@ code-step-macro: extract
 	$(PYTHON) -m dioptra_lc.code_step_macro read --out build/code_step_macro
 
 # pushing by IREF and the least nmos channel voltage against the tail code at slow_cold, outside CI:
-# 16 runs of 80 ns of the extracted macro, about 22 minutes on two cores; LABEL names the rows
+# 16 runs of 80 ns of the extracted macro, about 6 minutes on two cores; LABEL names the rows
 pushing-sweep: extract
 	$(PYTHON) -m dioptra_lc.pushing_sweep --corner slow_cold --label $(LABEL) --jobs 2
 

@@ -9,9 +9,10 @@ peak differential amplitude.
 
 The design rests on a MIM-coupled NMOS half. The PMOS half is cross-coupled directly and sets the
 tank common mode at VDD - VSG. The nfet_01v8_lvt half is cross-coupled through cap_mim_m3_1, with
-its gates biased at VBN from a replica, so that the tail keeps its saturation voltage. A DC-coupled
-stack of the two halves and a tail does not fit in 1.62 V at ss and -40 C, and this one runs there
-with a start-up margin of 2.8.
+its gates biased at VBN, 0.54 of the supply, so that the NMOS gates follow the tank common mode and
+the pair stays out of deep triode at the bottom of each swing. A DC-coupled stack of the two halves
+and a tail does not fit in 1.62 V at ss and -40 C, and this one runs there (start-up margin in the
+results below).
 
 The core is drawn (layout/vco_core.py, gdstk), checked with the kit's KLayout deck, Magic's full
 rules and netgen, and every row of the specification is judged with the extracted core in the
@@ -44,10 +45,11 @@ each corner, a production trim that works from the output pins (doc/trim.rst), a
 | Block | File | Content |
 |---|---|---|
 | vco_pair | circuits/vco_pair.spice | pfet_01v8 pair, 160 um a side; nfet_01v8_lvt pair, 100 um a side, cross-coupled through 24 um MIMs, gates at VBN through res_high_po |
-| vco_tail | circuits/vco_tail.spice | 66.7 uA nfet_01v8 units: 3 in the diode, 15 always on, 2, 4, 8 and 16 switched at their gates; VBN replica; NBIAS; enable |
+| vco_tail | circuits/vco_tail.spice | 66.7 uA nfet_01v8 units: 3 in the diode, 15 always on, 2, 4, 8 and 16 switched at their gates; the 15 fixed units on a gate line filtered by 1.2 Mohm and 5 pF, bypassed for 80 to 110 ns after each enable edge; VBN from a divider at 0.54 VDD with an enable boost of about 30 ns; NBIAS; enable |
+| vco_inputs | circuits/vco_inputs.spice | 2.1 kohm res_high_po and a MIM to VSS on EN (30 um) and on each of T3 to T0 (12 um), which keep the tank's ripple off the core's logic inputs |
 | vco_bank | circuits/vco_bank.spice | 31 identical LSB cells (62 fF MIM each side, 24 um switch); off plates held at VOFF (about VDD/2), on plates at VON (about 50 mV) from an EN-gated divider |
 | vco_varactor | circuits/vco_varactor.spice | pfet_01v8 varactors, 1000 um at L = 0.2 um a side, channel on VTUNE, well at VDD, gates coupled through 20 um MIMs and held at VSS through res_high_po |
-| vco_core | circuits/vco_core.spice | the four blocks, two 12.9 um fixed tank MIMs and the tank spine as res_generic_m5; drawn by layout/vco_core.py |
+| vco_core | circuits/vco_core.spice | the five blocks, two 12.9 um fixed tank MIMs and the tank spine as res_generic_m5; drawn by layout/vco_core.py |
 | vco_buffer | circuits/vco_buffer.spice | nfet_01v8_lvt follower, MIM-coupled gate biased from a replica, sink of seven tail units on NBIAS |
 | coil | circuits/coil.spice | lumped pi-model, series R in res_generic_m5, Q = 8.0 and 2L = 2.00 nH at 2.44 GHz, tt, 27 C |
 | dioptra_lc | circuits/dioptra_lc.spice | the macro: core, coil, two buffers and their wiring |
@@ -79,11 +81,12 @@ settle_NODE_reenable_ns of `signoff sim signoff/dioptra_lc.toml startup`):
 
 | Node | Set by | Bench figure |
 |---|---|---|
-| VBN, the pair gates' bias | the replica in vco_tail (a half unit into an lvt diode over a triode device), with the enable boost of four more units for about 45 ns; xrearm empties the slow copy of EN while EN is low, so a short low pulse still gives a full boost | settle_vbn, settle_tail |
+| VBN, the pair gates' bias | a res_high_po divider at 0.54 VDD in vco_tail, switched by EN, with xboost shorting its upper resistor for about 30 ns after the edge; xrearmb empties the slow copy of EN while EN is low, so a short low pulse still gives a full boost | settle_vbn, settle_tail |
+| MIRROR, the fixed units' gate line | the mirror diode through 1.2 Mohm onto 5 pF, with a bypass (an lvt nmos and an lvt pmos in its own n-well) closed from each enable edge until a second slow copy of EN crosses an inverter, 80 to 110 ns later | settle_mirror; mirror_error_mv against its operating point (row startup_mirror_line); the bias bench times its settling with the tail network alone |
 | NBIAS, the buffers' sink bias | a res_high_po and MOS capacitor filter of the mirror gate | settle_nbias |
 | the buffer replica and the follower gates | the replica in vco_buffer through res_high_po onto the MIM-coupled gates | settle_buffer_bias, settle_divider_input |
 | the coupled gates of the NMOS pair | VBN through 7 kohm onto each 1.2 pF coupling MIM | settle_pair_gate |
-| the varactor gates | VSS through 10 kohm onto each coupling MIM | settle_varactor_gate |
+| the varactor gates | VSS through 5.5 kohm onto each coupling MIM | settle_varactor_gate |
 | VOFF and VON, the bank plates | the EN-gated divider in vco_bank with MIM decoupling | settle_bank_off, settle_bank_on |
 | the tank common mode | the PMOS pair's VSG below VDD | settle_vcommon |
 
@@ -94,18 +97,21 @@ at most 60.9 ns (re-enable at tt; first edge 56.8 ns at slow_cold).
 
 `make layout` draws the core with gdstk into build/gds/vco_core.gds (never committed), from one
 script a part: layout/pair.py (the two pairs, interdigitated about the differential axis with
-dummies), layout/tail.py (the mirror units in a common-centroid array with dummies, switches,
-replica and boost), layout/bank.py (31 identical cells in a regular array), layout/varactor.py (the
+dummies), layout/tail.py (the mirror units in a common-centroid array with dummies, the trim switches, the
+mirror line's filter and bypass, the VBN divider and the two enable timers), layout/inputs.py (the
+filters on EN and T3 to T0), layout/bank.py (31 identical cells in a regular array), layout/varactor.py (the
 varactors, coupling and fixed MIMs, with the coil's two terminals on met5 at the top edge) and
 layout/vco_core.py, which stacks them on the tank spine: a met5 rail 76 um wide a side, marked as
 res_generic_m5 between the parts' tap pads, so that its resistance is extracted as devices, the
-same as the rspine lines of circuits/vco_core.spice. doc/vco_core.png is the built GDS rendered by
+same as the rspine lines of circuits/vco_core.spice. Where the spine crosses the tail, layout/vco_core.py
+lays a screen at VSS on met3 and met4 over the tail's enable logic, its delay lines, the bypass
+gate lines and the trim channels, which keeps the tank's ripple off them (the oxide row). doc/vco_core.png is the built GDS rendered by
 KLayout (doc/layout_png.py, through `make plots`).
 
 ![vco_core](doc/vco_core.png)
 
 `make extract` runs `signoff extract` on it and folds the identical parallel fingers of Magic's
-netlist into one instance each (dioptra_lc/fold.py: 1093 MOSFET lines into 204, every capacitor
+netlist into one instance each (dioptra_lc/fold.py: 1101 MOSFET lines into 207, every capacitor
 kept), which is what the benches simulate. It also ties the body of each spine resistor back to
 the middle of its resistor: Magic gives the metal under the resistor marker its own net with no
 conductor to either end, so without the tie the tank would carry none of the spine's capacitance
@@ -115,6 +121,15 @@ small-signal tuning range of the drawn core with the coil model, at least 12%: 1
 the corners) and the layout fault tests/faults/bank_cell_wrong_bit.patch, a bank cell's switch
 gate on the wrong bit line, which LVS catches. That configuration's row runs on signoff's own
 extraction, where the spine bodies are not tied.
+
+The spine's inductance is in no netlist: Magic extracts no inductance, and the spine resistors are
+resistors only. The two met5 rails, 76 um wide with a 12 um gap, make about 0.5 nH/mm
+differential. The bank hangs 104 to 233 um below the coil terminals, about 0.08 nH between the
+coil and the bank on average. At B = 31 (0.78 pF of bank) that raises the bank's effective
+capacitance by about 1.4% and lowers the frequency by about 0.25%; at B = 0 the effect is nil, so
+the band's low end and the upper bank steps read slightly high in every figure below. This is an
+estimate by hand from those dimensions, not a simulation; tune_low at fast_hot, the bound it
+bears on, keeps about 2% of margin.
 
 ## Results
 
