@@ -14,8 +14,8 @@ xinputs EN T3 T2 T1 T0 EN_CORE T3_CORE T2_CORE T1_CORE T0_CORE VSS vco_inputs
 
 * fixed tank capacitance
 * two mims across the tank, top plates on opposite nodes so that each node carries one bottom plate
-xfixedp TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xfixedn TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xfixedp TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xfixedn TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 
 * tank spine, a met5 rail 76 um wide a side from the coil terminals past each block's tap
 * the lengths are those that layout/vco_core.py draws between tap pads

@@ -26,7 +26,7 @@ import gdstk
 from layout import devices as d
 
 NAME = "vco_varactor_fixed"
-FIXED = 12.9            # side of xfixedp and xfixedn; the drawing follows it from 10 to 24 um
+FIXED = 12.6            # side of xfixedp and xfixedn; the drawing follows it from 10 to 24 um
 COUPLING = 20.0          # side of xcouplep and xcouplen
 W, L = 5.0, 0.2
 PAIRS = 50               # gate pairs of each varactor in a row: two rows of 100 fingers a side
