@@ -142,14 +142,22 @@ def core_admittance(folder, header, netlist):
     lines = []
     for bank, tail, tune in ac_points():
         lines += _point(bank, tail, tune)
-        lines += [f"ac {SWEEP}", "let y = 1 / (v(coilp) - v(coiln))", "let g = real(y)", "let b = imag(y)",
+        lines += ["op", "let dm = v(tankp) - v(tankn)", f"wrdata op_{bank}_{tail}_{_mv(tune)}.txt dm", "destroy all",
+                  f"ac {SWEEP}", "let y = 1 / (v(coilp) - v(coiln))", "let g = real(y)", "let b = imag(y)",
                   f"wrdata ac_{bank}_{tail}_{_mv(tune)}.txt g b", "destroy all"]
-    body = "iinject coiln coilp dc 0 ac 1\n" + _control(lines)
+    # The coil shorts the tank at DC. Without it the operating point has latched solutions (one side of
+    # the PMOS pair high, the other low), which Newton found at tt and slow_cold when it started from
+    # the last point's; the 1 H feed stands in for the coil at DC and adds 0.07 nS at 2 GHz.
+    body = "iinject coiln coilp dc 0 ac 1\nlfeed coilp coiln 1\n" + _control(lines)
     _simulate(folder, "core_ac", spice.macro_deck("* core admittance, small signal", header, netlist,
                                                   _params(), body, instances=PARTS))
     found = {}
     for point in ac_points():
         bank, tail, tune = point
+        offset = float(measure.read_table(folder / f"op_{bank}_{tail}_{_mv(tune)}.txt", ["dm"])["dm"][0])
+        if abs(offset) > 1e-3:
+            raise BenchError(f"the operating point at B = {bank}, T = {tail}, VTUNE = {tune} V is latched: "
+                             f"the tank nodes differ by {offset * 1e3:.1f} mV")
         table = measure.read_table(folder / f"ac_{bank}_{tail}_{_mv(tune)}.txt", ["frequency", "g", "b"])
         found[point] = (table["frequency"], table["g"] + 1j * table["b"])
     return found

@@ -307,3 +307,10 @@ Tuning points unsettled at slow_cold with the supply-referred VBN
    9 ns point differed by 2.02% at B = 18, VTUNE = 1.8 V and the bench gave no figures. A kick of
    9.2 mA in place of 10 mA made no difference (2.09%): the overshoot is the bias, not the kick.
    Points at slow_cold now run 11 ns; the other corners keep 9 ns.
+
+Band moved down by the bank's new pull-ups
+   The lvt pull-ups and the stiffer plate bias of the bank (D11 above) add drain capacitance under
+   every off plate, and the band moved down by about 1%: on the extracted core the tuning bench read
+   f_high 2.537 GHz at slow_cold against 2.52 (0.7% of margin) and f_low 2.311 GHz at fast_hot
+   against 2.36 (2.1%). The fixed tank MIMs went from 12.9 to 12.6 um a side, which gives 2.561 GHz
+   and 2.326 GHz (1.6% and 1.5%) in single-corner runs of the tuning bench.
