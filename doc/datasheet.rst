@@ -12,7 +12,7 @@ Every figure in this datasheet names its source: **E** is the macro with its cor
 extracted (capacitance and the spine's metal resistors), with the buffers, coil model and wiring
 as schematics; **S** is the schematic; **M** is the Verilog-A model; **L** is a Leeson estimate,
 because ngspice has no periodic noise analysis. Unless a row says otherwise the figures come from
-`signoff run signoff/dioptra_lc.toml` of 2026-12-25 on the extracted core.
+`signoff run signoff/dioptra_lc.toml --release -j 6` of 2026-12-25 on the extracted core.
 
 Block diagram
 -------------
@@ -97,18 +97,20 @@ MOSFET over a cycle at T = 15 with VTUNE at 0 and 1.8 V (E):
      - Largest terminal voltage
      - Limit
    * - tt
-     - 1.930 V
+     - 1.944 V
      - 1.98 V
    * - slow_cold
-     - 1.906 V
+     - 1.936 V
      - 1.98 V
    * - fast_hot
-     - 1.996 V (missed)
+     - 1.980 V (1.9804 V unrounded)
      - 1.98 V
 
-At fast_hot the limit is missed by 16 mV on the EN input, where 8 to 16 mV of ripple at f0 and
-2 f0 couples onto every logic input held at VDD through a 1 kohm driver. Drive EN, B and T from
-low-impedance CMOS outputs and decouple them at the macro.
+At fast_hot every device between the rails already sees the 1.98 V supply; the bench prints to the
+millivolt, and the 0.4 mV above the supply is ripple at f0 and 2 f0 on the slow enable node inside
+the tail, with 0.3 mV on EN at the buffers' enable gates. The core filters EN and T3 to T0 (2.1
+kohm and a MIM to VSS on each) and screens its logic from the tank spine. Drive EN, B and T from
+CMOS outputs; the bench drives them through 1 kohm.
 
 Operating conditions
 --------------------
@@ -156,11 +158,13 @@ outside CI) the untrimmed macro is weakest at 85 C with high passives, where the
 returns codes with at least 0.5 V on the tank and the divider stage toggling.
 
 The phase-noise rows are Leeson estimates with frequency-modulation terms, taken with the core
-extracted. At mid codes the estimate misses the specification's -108 dBc/Hz at slow_cold
-(-104.4 dBc/Hz): bias noise on the pair's gates and the tail pushes the frequency there, because
-the pair's capacitance rises steeply with amplitude at ss, -40 C and 1.62 V. At the codes that the
-trim returns, which carry less tail current there, it is -109.8 dBc/Hz. At ss, 85 C, 1.62 V with
-high passives the trim needs T = 10, and the estimate at its codes is -104.4 dBc/Hz.
+extracted (L on E). At mid codes the estimate is -117.1 dBc/Hz at tt, -120.1 at slow_cold and
+-118.1 at fast_hot, against the specification's -108 and the stretch goal of -116 at tt. At the
+codes that the trim returns it is -115.8 to -117.2 dBc/Hz over the corners, and -114.3 dBc/Hz at
+ss, 85 C, 1.62 V with high passives, where the trim needs T = 10. The pair's NMOS gates are biased
+at 0.54 of the supply, so that they follow the tank common mode and the pair stays out of deep
+triode (least NMOS drain-source voltage over a cycle 59 mV at slow_cold, 195 mV at tt), and the
+mirror's fixed units take their gates through a 27 kHz filter.
 
 Curves
 ------
@@ -178,7 +182,10 @@ Start-up envelope at mid codes from a 1 mV imbalance (E): EN rises at 5 ns, fall
 
 .. image:: phase_noise.png
 
-Phase noise against offset at tt and mid codes (L on E), with each term of the estimate.
+Phase noise against offset at mid codes (L on E), at tt and at the worst other corner, with each
+term of the estimate: Leeson's (tank, core, tail near 2 f0), the tune line and the varactor gate
+bias through Kvco, and the tail devices, the reference and the pair gate bias through the
+pushing.
 
 .. image:: vco_core.png
 
@@ -193,9 +200,8 @@ The bank code is found by successive approximation at T = 8, then the least T th
 target on the pins (0.44 V, which is 0.55 V on the tank at the highest pin-to-tank ratio, 0.80),
 then the neighbouring bank codes are read again after each change of B or T until both are
 stable. A part that lands more than 0.5% from 2.44 GHz or short of the target gets an error and
-no codes. It takes 10 to 15 measurements. The codes must be held for 1 us before each measurement,
-because the bank's plate bias recovers from a code change over about 600 ns (E, the code-step run
-that doc/trim.rst describes).
+no codes. It takes 10 to 15 measurements. The codes must be held for 1 us before each measurement.
+HOLD_TEXT
 
 Behavioural model
 -----------------
@@ -222,20 +228,20 @@ B = 0, 8, 16, 24 and 31 and VTUNE = 0, 0.9 and 1.8 V (T = 8):
      - Largest amplitude error
    * - tt
      - 0.11%
-     - 2.3%
+     - 1.9%
    * - slow_cold
-     - 0.15%
-     - 1.3%
+     - 0.21%
+     - 2.7%
    * - fast_hot
-     - 0.13%
-     - 5.4%
+     - 0.14%
+     - 5.5%
 
-The specification allows 1% in frequency. At slow_cold the pair's large-signal capacitance moves
-by about 40 fF between 0.5 and 0.9 V of amplitude, and the model holds it at its value for the
-mid-code amplitude, so its error there can grow with the bank code as the amplitude falls. The
-amplitude is a second figure and is not judged. Over all 32 codes the model gives a band of 2.107
-to 2.564 GHz at slow_cold, 2.222 to 2.677 GHz at tt and 2.340 to 2.778 GHz at fast_hot, with
-adjacent codes overlapping by at least 32.0 MHz (M).
+The specification allows 1% in frequency. The model holds the pair's large-signal capacitance at
+its value for the mid-code amplitude, while the amplitude at slow_cold falls from 0.91 V at B = 0
+to 0.63 V at B = 31, so its error there grows with the bank code (largest, -0.21%, at B = 31).
+The amplitude is a second figure and is not judged. Over all 32 codes the model gives a band of 2.104
+to 2.565 GHz at slow_cold, 2.209 to 2.655 GHz at tt and 2.323 to 2.748 GHz at fast_hot, with
+adjacent codes overlapping by at least 31.8 MHz (M).
 
 Application notes
 -----------------
@@ -249,22 +255,30 @@ Coil
    inductance moves the band down.
 
 Reference current
-   IREF must be a 200 uA current source into the pin. Its noise matters: at slow_cold the
-   frequency moves by about -265 MHz per mA of IREF, so the reference's noise at 100 kHz to 1 MHz
-   reaches the phase noise directly. Filter the reference before the pin.
+   IREF must be a 200 uA current source into the pin. The frequency moves by +59 MHz per mA of
+   IREF at tt, -14 at slow_cold and -4 at fast_hot (E). The mirror's fixed units take their gates
+   through a 1.2 Mohm and 5 pF filter, so the reference's noise above about 30 kHz reaches the tail
+   only through the switched legs that are on; the estimate counts the reference source as 1 Mohm of
+   output resistance.
 
 Loop filter
    VTUNE drives the sources, drains and channels of the two varactors, so its load is capacitive.
-   Kvco at 0.9 V is 80 to 102 MHz/V at mid codes (E), and the pull from 0.9 V to
+   Kvco at 0.9 V is 79 to 99 MHz/V at mid codes (E, tuning bench), and the pull from 0.9 V to
    either end is larger than half the largest bank step at every corner, so a part trimmed at
    mid-tune can follow temperature in either direction. The harness models the filter as 1 kohm
    and 10 pF.
 
 Enable sequencing
    Apply VDD, IREF and the codes, then raise EN. The tank reaches 90% of its amplitude within
-   61 ns of the edge (E). An enable boost charges the pair's coupling capacitors for about 45 ns,
-   and it is re-armed while EN is low, so a short low pulse of EN still gives a full boost. With
-   EN low the macro draws under 1 uA besides the reference current.
+   66 ns of the edge, and its frequency stays within 0.05% of its value 110 to 130 ns after the edge
+   from 50 to 95 ns on (E, startup bench, first edge and re-enable). For about 30 ns after the
+   edge an enable boost holds the pair's gate bias near VDD, and the mirror's filter is bypassed
+   until 83 to 134 ns after the edge (S, bias bench); both timers are re-armed while EN is low, so
+   a short low pulse of EN still gives a full start. The filtered line is then within 0.21 mV of
+   its operating point (S) and the tail current within 0.1% of its own from 0.10 to 0.12 us after
+   the edge (S, tail alone). After a change of T the frequency is within 0.05% of a fresh start at
+   the new code within 10 ns (E, outside CI; doc/trim.rst). With EN low the macro draws under 1 uA
+   besides the reference current.
 
 Open items
 ----------

@@ -235,9 +235,10 @@ Phase noise, attempt 3: the pair's gate bias from the supply (design review D10)
    -413 at T = 15, in step with the least NMOS drain-source voltage over a cycle (150, 19 and
    -7 mV). VBN now comes from a divider at 0.54 of the supply (0.873, 0.976 and 1.075 V at
    slow_cold, tt and fast_hot), so that it follows the tank common mode. The same sweep on the
-   drawn and extracted core with this bias (label divider_bias) reads -5.7 MHz/mA at T = 8 and
-   -201 at T = 15, with the least drain-source voltage at 72 and 17 mV; the whole bench prints that
-   voltage and the project row nmos_vds_min holds it at 50 mV or more at mid codes at every corner.
+   drawn and extracted core with this bias (label divider_bias) reads -9.8 MHz/mA at T = 8 and
+   -210 at T = 15, with the least drain-source voltage at 69 and 15 mV; the whole bench prints that
+   voltage (59 mV at slow_cold, 195 mV at tt and 303 mV at fast_hot at mid codes) and the project
+   row nmos_vds_min holds it at 50 mV or more at every corner.
    Two faults came with the divider and were mended before it was drawn. At 0.54 VDD the NMOS half
    conducts too little after an enable edge to pull the tank down from VDD quickly, so a second
    slow copy of EN now shorts the upper resistor for about 30 ns (xboost). A 0.15 um enable switch
@@ -258,8 +259,12 @@ Phase noise, attempt 4: the mirror's gate line filtered, with a bypass released 
    which leaves the line within 0.2 mV of its operating point 20 ns after release (bias bench,
    line_release_mv). The varactors' gate bias resistors fell from 10.7 to 5.2 um (about 5.5 kohm),
    which lowers their noise on the gates below the corner with the gate capacitance. Drawn and
-   extracted, the estimate at mid codes reads -120.0 dBc/Hz at slow_cold, -117.1 at tt and -118.1
-   at fast_hot, with the IREF pushing at slow_cold at -15.2 MHz/mA.
+   extracted, the estimate at mid codes reads -120.05 dBc/Hz at slow_cold, -117.06 at tt and
+   -118.13 at fast_hot, with the IREF pushing at slow_cold at -14.0 MHz/mA, and -114.3 to
+   -117.2 dBc/Hz at the trimmed codes, the hot crossing with high passives included (signoff run
+   of 2026-12-25). The mirror keeps its headroom: under oscillation at slow_cold the tail sits at
+   0.250 V at T = 8 and 0.223 V at T = 15 (doc/pushing_sweep.csv), above the units' 0.12 V of
+   saturation voltage at that corner.
 
 Phase-noise estimate: a flicker corner that jumped with the bias
    The old estimate read the flicker corner from the noise spectrum at 100 MHz. At ss, 85 C, 1.62 V
@@ -314,3 +319,13 @@ Band moved down by the bank's new pull-ups
    f_high 2.537 GHz at slow_cold against 2.52 (0.7% of margin) and f_low 2.311 GHz at fast_hot
    against 2.36 (2.1%). The fixed tank MIMs went from 12.9 to 12.6 um a side, which gives 2.561 GHz
    and 2.326 GHz (1.6% and 1.5%) in single-corner runs of the tuning bench.
+
+Model bench on a latched operating point
+   The model bench measures the admittance of the macro without its coil, and so without the
+   coil's DC short across the tank. Each AC point started Newton from the last point's solution,
+   and at tt and slow_cold it settled on latched solutions, one side of the PMOS pair high and
+   the other low, with the pair's conductance positive (+6 mS in place of -10 mS). The model's
+   small-signal resonance then sat 3.5% below the transistors' and model_agreement read 3.1% at tt
+   and 2.3% at slow_cold. The AC deck now holds the tank at DC through a 1 H feed across the coil
+   terminals (0.07 nS at 2 GHz) and refuses a point whose tank nodes differ by over 1 mV at the
+   operating point; the agreement is 0.11% at tt and 0.21% at slow_cold in single-corner runs.

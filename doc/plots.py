@@ -69,7 +69,7 @@ TEMPS = {"tt": 27, "slow_cold": -40, "fast_hot": 85}
 
 def noise():
     """Phase noise against offset at typical and at the worst corner, each term of the estimate and the total."""
-    offsets = np.geomspace(1.2e5, 9e6, 25)
+    offsets = np.unique(np.append(np.geomspace(1.2e5, 9e6, 25), 1e6))
     curves, sources, totals = {}, {}, {}
     for corner, temp in TEMPS.items():
         folder = RUN / "phase_noise" / corner

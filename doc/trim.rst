@@ -48,10 +48,10 @@ The ratio was measured on the extracted core at mid codes with the whole bench (
      - 0.770
      - 0.709
    * - slow_cold
-     - 0.797
-     - 0.756
+     - 0.792
+     - 0.750
    * - fast_hot
-     - 0.732
+     - 0.733
      - 0.661
 
 Measurement
@@ -65,28 +65,27 @@ source with the loop open, and B and T are those that the procedure names.
 The frequency is that of OUTP - OUTN, in Hz. An error in the reading counts in full against the
 0.5% limit. The amplitude is the peak of OUTP - OUTN, half its peak-to-peak value, in V.
 
-The codes must be held for at least 1 us before each reading. A code change disturbs the bank's
-plate bias (VOFF and VON, fed from a high-resistance divider) and the tail bias, and the frequency
-recovers slowly. The times below are from two code-step runs of the extracted macro on 2026-12-25,
-made with a deck outside the signoff configuration. The codes stepped from B = 15, T = 8 to
-B = 16, T = 7, so every code line toggled, and each figure is measured against the end of a 900 ns
-run. At tt the frequency read 0.37% low 20 ns after the step, with VOFF 0.2 V below its final value.
+The codes must be held for at least 1 us before each reading. A change of B moves the plates of
+the cells that switch, which their local inverters pull to VOFF or VON, and a change of T switches
+tail legs on the unfiltered reference line. The times below come from runs of the whole macro with
+the extracted core, made outside the signoff configuration with dioptra_lc/code_step_macro.py
+(`make code-step-macro` for the bank; ``--code tail`` for the tail) on 2026-12-25. Each steps the
+codes 200 ns after a kicked start and reads the frequency over 10 ns windows against a fresh start
+at the new codes, 300 ns after its own kick; the fresh start itself drifts by under 0.002% between
+150 and 300 ns.
 
-.. list-table::
-   :header-rows: 1
+BANK_STEP_TEXT
 
-   * - After the code step
-     - tt
-     - slow_cold
-   * - frequency within 0.05%
-     - 450 ns
-     - 175 ns
-   * - frequency within 0.01%
-     - 625 ns
-     - 690 ns
-   * - amplitude at the pins within 0.1%
-     - 495 ns
-     - 175 ns
+After a tail code step from T = 8 to T = 7 at B = 16, the frequency is within 0.05% of the fresh
+start 10 ns after the step at slow_cold, 5 ns at tt and at once at fast_hot, and stays within
+0.005% of it up to 1 us. The amplitude reads about 1% below the fresh start's (0.77% at
+fast_hot) and creeps up by 0.03 to 0.06% over the microsecond: the fixed units' filtered gate
+line relaxes over microseconds after each start, and the fresh start is read 300 ns after its own,
+the stepped run 1.2 us after its own.
+
+The bank bench of the signoff configuration (benches/code_step.sp, row code_step_settle) turns 15
+cells off and on again with the tank driven at each corner's amplitude and frequency, and times the
+plates to within 0.1 V of their line: 95 ns at tt, 225 ns at slow_cold and 67 ns at fast_hot.
 
 Procedure
 ---------
@@ -100,8 +99,9 @@ first would be left short of amplitude once the bank moves. No code pair is meas
    at T = 8. When that falls short, T = 15 is measured first and must meet the target.
 3. B - 1 and B + 1 are measured at the present T, and the code nearest 2.44 GHz is taken. If that
    code falls short of the target, T is raised one step at a time until it meets it. The tail current
-   pulls the frequency by nearly one bank step at slow_cold, so step 3 is repeated after every change
-   of B or T, until neither changes. A neighbour that falls short even at T = 15 is passed over.
+   can pull the frequency (it moved it by nearly one bank step at slow_cold before the pair's gate
+   bias followed the supply; design review D10), so step 3 is repeated after every change of B or
+   T, until neither changes. A neighbour that falls short even at T = 15 is passed over.
 4. The final check requires the chosen codes to lie within 0.5% of 2.44 GHz and to meet the pin
    target. If either fails, the procedure returns an error and no codes.
 
@@ -222,13 +222,16 @@ figures on the tank (freq_error_pct, amp_vpk, div_toggles) and, beside them, the
 pins (out_vpk) and its ratio to the tank (out_ratio).
 
 Each measurement starts the macro afresh at its codes, so the bench does not see the settling after
-a code change that a tester must wait for. At tt a 1 us run at the returned codes read 0.014% below
-the 80 ns run, from the same deck outside the configuration as the code-step runs.
+a code change that a tester must wait for. The fresh starts of the tail-step runs above (B = 16,
+T = 7) read, against their own frequency at 300 ns, +0.019%, +0.060% and +0.027% at 20 ns and
++0.003%, +0.003% and +0.001% at 80 ns after the kick at slow_cold, tt and fast_hot (5 ns
+windows), so a 20 ns measurement carries up to 0.06% of start-up error and the 80 ns check at the
+returned codes a few thousandths of a percent.
 
-These figures come from ``signoff sim signoff/dioptra_lc.toml trim --corner CORNER --samples 0 -j 1``
-on 2026-12-25 on the extracted core, with the buffers on their schematics. signoff also runs each
-corner at 85 C there, because the project's trim rows at slow_cold name that temperature. The error
-is signed.
+These figures come from the trim bench in ``signoff run signoff/dioptra_lc.toml --release -j 6``
+on 2026-12-25 on the extracted core, with the buffers on their schematics. signoff also runs
+slow_cold at 85 C, the crossing of slow transistors, low supply and high passives that the
+project's trim rows name. The error is signed, from the 80 ns check at the returned codes.
 
 .. list-table::
    :header-rows: 1
@@ -242,34 +245,34 @@ is signed.
      - Pins over tank
      - Measurements
    * - tt
-     - 14
+     - 12
      - 5
-     - -0.18%
-     - 0.617 V
-     - 0.477 V
+     - +0.15%
+     - 0.621 V
+     - 0.480 V
      - 0.773
      - 10
-   * - tt at 85 C
-     - 12
-     - 7
-     - +0.20%
-     - 0.587 V
-     - 0.452 V
-     - 0.771
-     - 11
    * - slow_cold
      - 7
-     - 4
-     - +0.34%
-     - 0.618 V
-     - 0.489 V
-     - 0.793
-     - 15
-   * - slow_cold at 85 C
+     - 3
+     - -0.18%
+     - 0.567 V
+     - 0.449 V
+     - 0.792
+     - 11
+   * - fast_hot
+     - 21
      - 5
+     - -0.08%
+     - 0.628 V
+     - 0.467 V
+     - 0.743
+     - 11
+   * - slow_cold at 85 C
+     - 4
      - 10
-     - -0.30%
-     - 0.597 V
-     - 0.468 V
+     - -0.21%
+     - 0.586 V
+     - 0.460 V
      - 0.784
      - 13
