@@ -283,12 +283,8 @@ Enable sequencing
 Open items
 ----------
 
-Two rows of the specification and the project are not met, and signoff/pending lists them:
-
-- Phase noise at 1 MHz at mid codes misses at slow_cold: -104.4 dBc/Hz against -108 (L on E),
-  after two recorded attempts.
-- The largest MOSFET terminal voltage reaches 1.996 V at fast_hot against 1.98 V, on the EN
-  input (E), after two recorded attempts.
-
-The stretch goal of -116 dBc/Hz at tt is met by 0.02 dB (-116.02 dBc/Hz, L on E). The macro is
-not signed off: the last line of its signoff run is not SIGNOFF PASS.
+Every row of the specification and of the project is met with the core extracted, at every corner
+(signoff run of 2026-12-25). The stretch goal of -116 dBc/Hz at tt is met with -117.06 dBc/Hz (L on
+E). The macro is not signed off: its release run ends in SIGNOFF FAIL, because two entries of one
+planted fault (the varactors at half their width) are not caught by the model's rows and
+stand in signoff/pending. The drawn core (vco_core) is signed off.

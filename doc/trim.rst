@@ -36,7 +36,8 @@ of the ratio over codes and for measurement error.
      - amplitude at the pins below which the part counts as not oscillating
 
 The ratio was measured on the extracted core at mid codes with the whole bench (30 ns) on
-2026-12-25. The crossings have not been measured yet, and 0.80 lies above every corner.
+2026-12-25. At the crossings (doc/crossings.rst) it reads at most 0.791, so 0.80 lies above
+every corner and crossing.
 
 .. list-table::
    :header-rows: 1

@@ -301,18 +301,27 @@ doc/startup.png, doc/phase_noise.png, doc/characteristics.rst and doc/vco_core.p
 
 doc/crossings.rst holds each block's shortest bench, run once outside CI (`make crossings`), at
 every crossing of process, supply, temperature and passives that the specification's ranges allow,
-with the command that made it. The table of 2026-12-25, run on the core as it is drawn today (287 s
-of wall time with 6 runs at once), holds 56 results: 43 met and 13 not met, all at 85 C. Eleven
-are the untrimmed macro: the pair_tail block bench (gm_ratio 1.89 to 2.00) and margin.sp (gm_ratio
-1.47 to 1.79) held against the start-up factor of two, which the specification sets at slow_cold
-alone, and whole.sp at untrimmed mid codes with high passives (2.28 to 2.29 GHz, div_vpk 0.31 V,
-the divider stage not toggling). The trim mends the last: at ss, 85 C, 1.62 V and at ff, 85 C,
-1.98 V, both with high passives, it returns codes with 0.597 V and 0.582 V on the tank, errors of
-0.30% and 0.33% and the divider stage toggling. Those two trim results are the other two not met,
-because the phase-noise estimate at the trimmed codes is -104.4 and -104.3 dBc/Hz there, for the
-same cause as the miss at mid codes at slow_cold. The pin-to-tank ratio stays at or under 0.792 at
-every crossing. The project rows trim_amplitude_hot_high_passives and
-trim_divider_hot_high_passives keep the first crossing in CI.
+with the command that made it. The table of 2026-12-25, run on the core as it is drawn today,
+holds 56 results: 43 met and 13 not met.
+
+- The untrimmed macro at 85 C: margin.sp (gm_ratio 1.32 to 1.68 at four crossings) held against
+  the start-up factor of two, which the specification sets at slow_cold alone, and whole.sp at
+  untrimmed mid codes with high passives (2.26 and 2.27 GHz, div_vpk 0.28 and 0.31 V, the divider
+  stage not toggling). The trim mends the last: at ss, 85 C, 1.62 V and at ff, 85 C, 1.98 V, both
+  with high passives, it returns codes with 0.586 V and 0.591 V on the tank, errors of 0.21% and
+  0.33%, the divider stage toggling and -114.3 and -113.8 dBc/Hz (the project rows
+  trim_amplitude_hot_high_passives and trim_divider_hot_high_passives keep the first in CI).
+- The pair_tail block bench at seven crossings. At 85 C its gm_ratio of 1.76 to 1.99 is the same
+  untrimmed weakness. At ss it also shows the tail in triode at the operating point, before the
+  tank oscillates: the tail sits 18 to 28 mV under the mirror's saturation, and the tail current at
+  T = 8 is 1.62 to 1.81 mA against the bench's bound of 1.86 mA. This is the cost of the pair's
+  gate bias at 0.54 of the supply (design review D10): it keeps the NMOS half out of deep triode
+  once the tank swings, when the tail rises to 0.25 V at slow_cold (doc/pushing_sweep.csv), but
+  leaves the tail low at rest. The start-up margin at slow_cold, which counts the lower current at
+  rest, is 2.52, and margin.sp gives 3.03 and 3.81 at ss, -40 C with typical and low passives. The
+  case stays listed here and is not a row.
+
+The pin-to-tank ratio stays at or under 0.791 at every crossing (whole bench).
 
 ## Running
 
@@ -370,16 +379,21 @@ at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS 
 | Configuration | `signoff run` | `signoff run --release` (2026-12-25) |
 |---|---|---|
 | signoff/vco_core.toml | SIGNOFF PASS | SIGNOFF PASS |
-| signoff/dioptra_lc.toml | SIGNOFF OPEN: what fails (phase_noise at slow_cold, oxide_voltage at fast_hot) is on the pending list | SIGNOFF FAIL: a release allows no open row, and neither row has three recorded attempts |
+| signoff/dioptra_lc.toml | SIGNOFF OPEN: every row is met; what fails is the two listed misses of the varactor fault, which are on the pending list | SIGNOFF FAIL: every row is met and the tail and fixed-MIM faults are caught, but a release allows no open item, and the two varactor fault entries are missed |
 
-The macro is therefore not signed off. The core is.
+The core is signed off. The macro is not: every row of the specification and of the project is
+met with the core extracted, but the release bar fails on the two planted-fault entries that do not
+catch their bug (Faults, above).
 
 ## Open items
 
-signoff/pending lists what is not met, and `make check` prints it:
+signoff/pending lists what is open, and `make check` prints it:
 
-- phase_noise at slow_cold, -104.4 dBc/Hz against -108 (Leeson estimate with FM terms, extracted
-  core), with its analysis and two attempts;
-- oxide_voltage at fast_hot, 1.996 V against 1.98 V, with its two attempts.
+- the planted fault varactor_half_width, judged by model_tune_low, is missed: the model's lowest
+  frequency at fast_hot rises from 2.323 to 2.353 GHz with the half-width varactors, 7 MHz short
+  of the 2.36 GHz limit;
+- the same fault judged by model_agreement is missed: the model is fitted to the faulty core and
+  still agrees with it within 0.23%.
 
-The stretch goal of -116 dBc/Hz at tt is met by 0.02 dB; a stretch row gates nothing.
+The frequency-lock search of the plan (the prescaler and the search logic, with design review D12
+and D13) is later work and not part of this macro yet.
