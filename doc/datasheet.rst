@@ -86,7 +86,7 @@ Absolute limits
 The core uses 1.8 V thin-oxide devices only. The supply must never exceed 1.98 V, and no input may
 go below VSS or above VDD. At 1.98 V the tank's swing rides on the supply, so the design keeps
 every thin-oxide terminal pair within 1.98 V over a cycle: the bank's off plates are held at
-about VDD/2 and its on plates at about 50 mV, and a third of the swing reaches the varactor gates.
+about VDD/2 and its on plates at about 70 mV, and a third of the swing reaches the varactor gates.
 The oxide bench measures the largest gate-source, gate-drain or drain-source voltage of any
 MOSFET over a cycle at T = 15 with VTUNE at 0 and 1.8 V (E):
 

@@ -250,7 +250,7 @@ Phase noise, attempt 4: the mirror's gate line filtered, with a bypass released 
    the diode through 1.2 Mohm of res_high_po with 5 pF of lvt MOS capacitance, a pole near 27 kHz.
    The trim legs stay on the diode's line, so a change of T still settles in nanoseconds. A bypass
    holds the line on the diode from each enable edge until a slow copy of EN crosses an inverter,
-   80 to 110 ns later, when the tail has settled (attempt 2 released it at the end of the boost, and
+   83 to 134 ns later (bias bench), when the tail has settled (attempt 2 released it at the end of the boost, and
    left the line 6 to 8 mV off). Three faults of the bypass were met on the way. An nmos switch alone
    hardly conducts with its source near 0.85 V at ss, -40 C, 1.62 V, so a pmos lvt switch lies in
    parallel, in an n-well of its own on IREF so that its body effect does not switch it off. Fast
@@ -314,18 +314,19 @@ Tuning points unsettled at slow_cold with the supply-referred VBN
    Points at slow_cold now run 11 ns; the other corners keep 9 ns.
 
 Band moved down by the bank's new pull-ups
-   The lvt pull-ups and the stiffer plate bias of the bank (D11 above) add drain capacitance under
-   every off plate, and the band moved down by about 1%: on the extracted core the tuning bench read
+   With the bank's new cells (lvt pull-ups and a stiffer plate bias, D11 above) the band moved down
+   by about 1%: on the extracted core the tuning bench read
    f_high 2.537 GHz at slow_cold against 2.52 (0.7% of margin) and f_low 2.311 GHz at fast_hot
    against 2.36 (2.1%). The fixed tank MIMs went from 12.9 to 12.6 um a side, which gives 2.561 GHz
    and 2.326 GHz (1.6% and 1.5%) in single-corner runs of the tuning bench.
 
 Model bench on a latched operating point
-   The model bench measures the admittance of the macro without its coil, and so without the
-   coil's DC short across the tank. Each AC point started Newton from the last point's solution,
-   and at tt and slow_cold it settled on latched solutions, one side of the PMOS pair high and
-   the other low, with the pair's conductance positive (+6 mS in place of -10 mS). The model's
-   small-signal resonance then sat 3.5% below the transistors' and model_agreement read 3.1% at tt
-   and 2.3% at slow_cold. The AC deck now holds the tank at DC through a 1 H feed across the coil
-   terminals (0.07 nS at 2 GHz) and refuses a point whose tank nodes differ by over 1 mV at the
-   operating point; the agreement is 0.11% at tt and 0.21% at slow_cold in single-corner runs.
+   The model bench measures the admittance of the macro without its coil, and so without the coil's
+   DC short across the tank. In the AC deck, which steps through its points with alterparam and
+   reset, the operating point at tt and slow_cold settled on latched solutions, one side of the PMOS
+   pair high and the other low, with the pair's conductance positive (+6 mS in place of -10 mS); the
+   same deck started afresh at B = 16 found the symmetric one. The model's small-signal resonance
+   then sat 3.5% below the transistors' and model_agreement read 3.1% at tt and 2.3% at slow_cold.
+   The AC deck now holds the tank at DC through a 1 H feed across the coil terminals (0.07 nS at 2
+   GHz) and refuses a point whose tank nodes differ by over 1 mV at the operating point; the
+   agreement is 0.11%, 0.21% and 0.14% at tt, slow_cold and fast_hot (release run of 2026-12-25).

@@ -47,7 +47,7 @@ each corner, a production trim that works from the output pins (doc/trim.rst), a
 | vco_pair | circuits/vco_pair.spice | pfet_01v8 pair, 160 um a side; nfet_01v8_lvt pair, 100 um a side, cross-coupled through 24 um MIMs, gates at VBN through res_high_po |
 | vco_tail | circuits/vco_tail.spice | 66.7 uA nfet_01v8 units: 3 in the diode, 15 always on, 2, 4, 8 and 16 switched at their gates; the 15 fixed units on a gate line filtered by 1.2 Mohm and 5 pF, bypassed for 80 to 110 ns after each enable edge; VBN from a divider at 0.54 VDD with an enable boost of about 30 ns; NBIAS; enable |
 | vco_inputs | circuits/vco_inputs.spice | 2.1 kohm res_high_po and a MIM to VSS on EN (30 um) and on each of T3 to T0 (12 um), which keep the tank's ripple off the core's logic inputs |
-| vco_bank | circuits/vco_bank.spice | 31 identical LSB cells (62 fF MIM each side, 24 um switch); off plates held at VOFF (about VDD/2), on plates at VON (about 50 mV) from an EN-gated divider |
+| vco_bank | circuits/vco_bank.spice | 31 identical LSB cells (62 fF MIM each side, 24 um switch); off plates pulled to VOFF (about VDD/2) by each cell's lvt inverter, on plates at VON (about 70 mV), both from an EN-gated divider |
 | vco_varactor | circuits/vco_varactor.spice | pfet_01v8 varactors, 1000 um at L = 0.2 um a side, channel on VTUNE, well at VDD, gates coupled through 20 um MIMs and held at VSS through res_high_po |
 | vco_core | circuits/vco_core.spice | the five blocks, two 12.9 um fixed tank MIMs and the tank spine as res_generic_m5; drawn by layout/vco_core.py |
 | vco_buffer | circuits/vco_buffer.spice | nfet_01v8_lvt follower, MIM-coupled gate biased from a replica, sink of seven tail units on NBIAS |
@@ -103,16 +103,17 @@ in 3.1 to 3.4 ns after T steps from 8 to 7).
 
 `make layout` draws the core with gdstk into build/gds/vco_core.gds (never committed), from one
 script a part: layout/pair.py (the two pairs, interdigitated about the differential axis with
-dummies), layout/tail.py (the mirror units in a common-centroid array with dummies, the trim switches, the
-mirror line's filter and bypass, the VBN divider and the two enable timers), layout/inputs.py (the
-filters on EN and T3 to T0), layout/bank.py (31 identical cells in a regular array), layout/varactor.py (the
-varactors, coupling and fixed MIMs, with the coil's two terminals on met5 at the top edge) and
-layout/vco_core.py, which stacks them on the tank spine: a met5 rail 76 um wide a side, marked as
-res_generic_m5 between the parts' tap pads, so that its resistance is extracted as devices, the
-same as the rspine lines of circuits/vco_core.spice. Where the spine crosses the tail, layout/vco_core.py
-lays a screen at VSS on met3 and met4 over the tail's enable logic, its delay lines, the bypass
-gate lines and the trim channels, which keeps the tank's ripple off them (the oxide row). doc/vco_core.png is the built GDS rendered by
-KLayout (doc/layout_png.py, through `make plots`).
+dummies), layout/tail.py (the mirror units in a common-centroid array with dummies, the trim
+switches, the mirror line's filter and bypass, the VBN divider and the two enable timers),
+layout/inputs.py (the filters on EN and T3 to T0), layout/bank.py (31 identical cells in a regular
+array), layout/varactor.py (the varactors, coupling and fixed MIMs, with the coil's two terminals on
+met5 at the top edge) and layout/vco_core.py, which stacks them on the tank spine: a met5 rail 76 um
+wide a side, marked as res_generic_m5 between the parts' tap pads, so that its resistance is
+extracted as devices, the same as the rspine lines of circuits/vco_core.spice. Where the spine
+crosses the tail, layout/vco_core.py lays a screen at VSS on met3 and met4 over the tail's enable
+logic, its delay lines, the bypass gate lines and the trim channels, which keeps the tank's ripple
+off them (the oxide row). doc/vco_core.png is the built GDS rendered by KLayout (doc/layout_png.py,
+through `make plots`).
 
 ![vco_core](doc/vco_core.png)
 
@@ -135,7 +136,7 @@ coil and the bank on average. At B = 31 (0.78 pF of bank) that raises the bank's
 capacitance by about 1.4% and lowers the frequency by about 0.25%; at B = 0 the effect is nil, so
 the band's low end and the upper bank steps read slightly high in every figure below. This is an
 estimate by hand from those dimensions, not a simulation; tune_low at fast_hot, the bound it
-bears on, keeps about 2% of margin.
+bears on, keeps about 1.5% of margin.
 
 ## Results
 
