@@ -152,7 +152,7 @@ the specification's, or the project's own where marked.
 
 .. include:: characteristics.rst
 
-The band rows hold at every corner. The least overlap of adjacent codes is 34.3 to 34.5 MHz in
+The band rows hold at every corner. The least overlap of adjacent codes is 33.84 to 33.89 MHz in
 five fixed-seed mismatch samples at tt (E). At the crossings of the ranges (doc/crossings.rst,
 outside CI) the untrimmed macro is weakest at 85 C with high passives, where the trim still
 returns codes with at least 0.5 V on the tank and the divider stage toggling.

@@ -340,35 +340,37 @@ every configuration in signoff/, then the list of open items):
 Other targets: `make test` (pytest alone), `make layout`, `make extract`, `make gmid` (the gm/ID
 tables), `make blocks` (each block's own bench at tt), `make crossings`, `make model` (the
 Verilog-A model for ngspice), `make model-curves` and `make plots` (the datasheet's curves and
-table, after a signoff run). A tester runs the trim with `python3 -m dioptra_lc.trim`, which asks
+table, after a signoff run), and two long runs outside CI: `make code-step-macro` (the whole macro
+through a bank code step at slow_cold, about three hours of one thread) and `make pushing-sweep
+LABEL=NAME` (the pushing against the tail code at slow_cold). A tester runs the trim with `python3 -m dioptra_lc.trim`, which asks
 for each measurement in turn (doc/trim.rst).
 
 ## CPU time
 
 Each ngspice run takes one thread. The time of one run of each bench, from the first to the last
-file of its run folder in the run of `signoff run signoff/dioptra_lc.toml --release -j 8` on
-2026-12-25, with the core extracted and 8 runs at once on 8 cores:
+file of its run folder, in the clean-clone run of `.ci/run` on 2026-12-25 (8 runs at once on 8
+cores, with one ngspice run outside CI sharing the machine):
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| tuning (69 transients of 9 ns) | 3 corners and 5 mismatch samples | 274 to 285 s |
-| trim (10 to 15 transients of 20 ns, one of 80 ns, phase noise at the codes) | 4 (3 corners, slow_cold at 85 C) | 223 to 269 s |
-| model (block simulations, 96 model runs, 15 transients of 30 ns) | 3 | 244 to 249 s |
-| startup (200 ns of bias alone, 275 ns with the tank) | 3 | 137 to 151 s |
-| phase_noise | 3 | 95 to 101 s |
-| oxide (two transients of 20 ns at 4 ps) | 3 | 40 to 42 s |
-| whole | 3 | 14 s |
-| margin, off, coil | 3, 3, 1 | under 3 s |
+| tuning (69 transients of 9 ns, 11 ns at slow_cold) | 3 corners and 5 mismatch samples | 372 to 456 s |
+| trim (10 to 13 transients of 20 ns, one of 80 ns, phase noise at the codes) | 4 (3 corners, slow_cold at 85 C) | 234 to 319 s |
+| model (block simulations, 96 model runs, 15 transients of 30 ns) | 3 | 281 to 299 s |
+| startup (200 ns of bias alone, 275 ns with the tank) | 3 | 199 to 209 s |
+| phase_noise | 3 | 129 to 146 s |
+| oxide (two transients of 20 ns at 4 ps) | 3 | 55 to 62 s |
+| code_step (1.42 us of the bank alone with the tank driven) | 3 | 35 to 40 s |
+| whole | 3 | 18 to 24 s |
+| margin, off, bias (the tail alone), coil | 3, 3, 3, 1 | under 4 s |
 
-That is 81 core-minutes for the benches. The two circuit faults took 264 s of wall time, almost
-all of it the model bench at three corners on the varactor fault (about 12 core-minutes). The
-configuration took 994 s of wall time and 93 core-minutes of user time in all. The core's own
-configuration (DRC, LVS, extraction, core_range, the layout fault) takes about 20 s. `.ci/run` on
-a clean clone, tests, layout and extraction included, took 1056 s of wall time on 8 cores on
-2026-12-25 (1200 s in an earlier clean-clone run with two other simulations sharing the machine)
-and printed the same values as the runs above: SIGNOFF OPEN for dioptra_lc and SIGNOFF PASS for
-vco_core. On a 2-core machine the benches
-and faults come to about 50 minutes.
+That is 109 core-minutes for the benches. The four circuit faults took 582 s of wall time, almost
+all of it the model bench at three corners on each of the fixed-MIM fault and the two varactor
+entries. The configuration took 970 s for its rows and 582 s for its faults. The core's own
+configuration (DRC, LVS, extraction, core_range, the layout fault) takes about 30 s. `.ci/run` on
+a clean clone, tests, layout and extraction included, took 1588 s of wall time and 142.8
+core-minutes of user time (1.1 of system time) on 8 cores, and printed SIGNOFF OPEN for
+dioptra_lc (every row met; the two varactor fault entries open) and SIGNOFF PASS for vco_core. On
+a 2-core machine that comes to about 75 minutes.
 
 ## Tools
 
