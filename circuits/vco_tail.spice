@@ -67,7 +67,7 @@ xcvbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=2 ad=1.45 as=1.45 pd=10.
 
 * filter bypass
 * The filter holds the fixed units' gates for microseconds, so it is bypassed from each enable edge
-* until a slow copy of EN crosses the inverter, about 85 ns later, when the tail has settled. The
+* until a slow copy of EN crosses the inverter, 83 to 134 ns later (bias bench), when the tail has settled. The
 * re-arm device empties the slow copy while EN is low, so a short low pulse still gives a full bypass.
 xdly EN ENSLOW VSS sky130_fd_pr__res_high_po w=0.35 l=97
 * ENSLOW on the bottom plate: the top plate, at VSS, lies under the tank spine and screens it

@@ -45,7 +45,7 @@ each corner, a production trim that works from the output pins (doc/trim.rst), a
 | Block | File | Content |
 |---|---|---|
 | vco_pair | circuits/vco_pair.spice | pfet_01v8 pair, 160 um a side; nfet_01v8_lvt pair, 100 um a side, cross-coupled through 24 um MIMs, gates at VBN through res_high_po |
-| vco_tail | circuits/vco_tail.spice | 66.7 uA nfet_01v8 units: 3 in the diode, 15 always on, 2, 4, 8 and 16 switched at their gates; the 15 fixed units on a gate line filtered by 1.2 Mohm and 5 pF, bypassed for 80 to 110 ns after each enable edge; VBN from a divider at 0.54 VDD with an enable boost of about 30 ns; NBIAS; enable |
+| vco_tail | circuits/vco_tail.spice | 66.7 uA nfet_01v8 units: 3 in the diode, 15 always on, 2, 4, 8 and 16 switched at their gates; the 15 fixed units on a gate line filtered by 1.2 Mohm and 5 pF, bypassed for 83 to 134 ns after each enable edge; VBN from a divider at 0.54 VDD with an enable boost of about 30 ns; NBIAS; enable |
 | vco_inputs | circuits/vco_inputs.spice | 2.1 kohm res_high_po and a MIM to VSS on EN (30 um) and on each of T3 to T0 (12 um), which keep the tank's ripple off the core's logic inputs |
 | vco_bank | circuits/vco_bank.spice | 31 identical LSB cells (62 fF MIM each side, 24 um switch); off plates pulled to VOFF (about VDD/2) by each cell's lvt inverter, on plates at VON (about 70 mV), both from an EN-gated divider |
 | vco_varactor | circuits/vco_varactor.spice | pfet_01v8 varactors, 1000 um at L = 0.2 um a side, channel on VTUNE, well at VDD, gates coupled through 20 um MIMs and held at VSS through res_high_po |
@@ -82,7 +82,7 @@ settle_NODE_reenable_ns of `signoff sim signoff/dioptra_lc.toml startup`):
 | Node | Set by | Bench figure |
 |---|---|---|
 | VBN, the pair gates' bias | a res_high_po divider at 0.54 VDD in vco_tail, switched by EN, with xboost shorting its upper resistor for about 30 ns after the edge; xrearmb empties the slow copy of EN while EN is low, so a short low pulse still gives a full boost | settle_vbn, settle_tail |
-| MIRROR, the fixed units' gate line | the mirror diode through 1.2 Mohm onto 5 pF, with a bypass (an lvt nmos and an lvt pmos in its own n-well) closed from each enable edge until a second slow copy of EN crosses an inverter, 80 to 110 ns later | settle_mirror; mirror_error_mv against its operating point (row startup_mirror_line); the bias bench times its settling with the tail network alone |
+| MIRROR, the fixed units' gate line | the mirror diode through 1.2 Mohm onto 5 pF, with a bypass (an lvt nmos and an lvt pmos in its own n-well) closed from each enable edge until a second slow copy of EN crosses an inverter, 83 to 134 ns later (bias bench) | settle_mirror; mirror_error_mv against its operating point (row startup_mirror_line); the bias bench times its settling with the tail network alone |
 | NBIAS, the buffers' sink bias | a res_high_po and MOS capacitor filter of the mirror gate | settle_nbias |
 | the buffer replica and the follower gates | the replica in vco_buffer through res_high_po onto the MIM-coupled gates | settle_buffer_bias, settle_divider_input |
 | the coupled gates of the NMOS pair | VBN through 7 kohm onto each 1.2 pF coupling MIM | settle_pair_gate |
