@@ -201,7 +201,10 @@ target on the pins (0.44 V, which is 0.55 V on the tank at the highest pin-to-ta
 then the neighbouring bank codes are read again after each change of B or T until both are
 stable. A part that lands more than 0.5% from 2.44 GHz or short of the target gets an error and
 no codes. It takes 10 to 15 measurements. The codes must be held for 1 us before each measurement.
-HOLD_TEXT
+On the extracted macro at slow_cold, the
+frequency after a bank step that turns 15 cells off is within 0.05% of a part started at the new
+codes 220 ns after the step and within 0.0002% at 1 us; after a tail code step it is within 0.05%
+within 10 ns at every corner (E, runs outside CI that doc/trim.rst describes).
 
 Behavioural model
 -----------------

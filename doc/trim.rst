@@ -70,12 +70,53 @@ The codes must be held for at least 1 us before each reading. A change of B move
 the cells that switch, which their local inverters pull to VOFF or VON, and a change of T switches
 tail legs on the unfiltered reference line. The times below come from runs of the whole macro with
 the extracted core, made outside the signoff configuration with dioptra_lc/code_step_macro.py
-(`make code-step-macro` for the bank; ``--code tail`` for the tail) on 2026-12-25. Each steps the
-codes 200 ns after a kicked start and reads the frequency over 10 ns windows against a fresh start
-at the new codes, 300 ns after its own kick; the fresh start itself drifts by under 0.002% between
+(``make code-step-macro`` for the bank, ``--code tail`` for the tail) on 2026-12-25. Each steps the
+codes 200 ns after a kicked start and reads the frequency over 10 ns windows (5 ns windows for
+the time to 0.05%) against a fresh start at the new codes, 300 ns after its own kick; the fresh start itself drifts by under 0.002% between
 150 and 300 ns.
 
-BANK_STEP_TEXT
+After a bank code step from B = 31 to B = 16 at T = 8 at slow_cold, which turns 15 cells off, the
+frequency against the fresh start at B = 16 reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - After the step
+     - Frequency error
+     - Amplitude error
+   * - 0.1 us
+     - -0.194%
+     - -0.42%
+   * - 0.2 us
+     - -0.071%
+     - -0.24%
+   * - 0.5 us
+     - -0.0000%
+     - -0.04%
+   * - 1 us (the hold)
+     - +0.0002%
+     - -0.09%
+   * - 2 us
+     - +0.0001%
+     - -0.18%
+   * - 5 us
+     - +0.0002%
+     - -0.38%
+   * - 10 us
+     - +0.0005%
+     - -0.57%
+   * - 20 us
+     - +0.0006%
+     - -0.71%
+
+The frequency is within 0.05% of the fresh start from 220 ns after the step, and within 0.001% from
+0.5 us to 20 us, so the 1 us hold leaves the frequency reading 0.0002% from that of a part started
+at the new codes. VOFF ends at 0.842 V and VON at 0.064 V. The amplitude does not settle within
+the run: it falls by about 0.7% over 20 us, while the fresh start is read 300 ns after its kick.
+This is the fixed units' filtered gate line (1.2 Mohm and 5 pF) relaxing under the tank's swing
+after each start, not the bank, and it is well inside the 0.05 V between the tank target of 0.55 V
+and the 0.5 V limit. The step run is 20.2 us of the extracted macro, about 2.4 hours of one
+ngspice thread.
 
 After a tail code step from T = 8 to T = 7 at B = 16, the frequency is within 0.05% of the fresh
 start 10 ns after the step at slow_cold, 5 ns at tt and at once at fast_hot, and stays within
