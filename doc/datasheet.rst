@@ -279,8 +279,10 @@ Enable sequencing
    until 83 to 134 ns after the edge (S, bias bench); both timers are re-armed while EN is low, so
    a short low pulse of EN still gives a full start. The filtered line is then within 0.21 mV of
    its operating point (S) and the tail current within 0.1% of its own from 0.10 to 0.12 us after
-   the edge (S, tail alone). After a change of T the frequency is within 0.05% of a fresh start at
-   the new code within 10 ns (E, outside CI; doc/trim.rst). With EN low the macro draws under 1 uA
+   the edge (S, tail alone). Under the tank's swing the filtered line then relaxes over some
+   microseconds, and the amplitude drifts by about 0.7% over 20 us at slow_cold while the frequency
+   moves by under 0.001% (E, outside CI). After a change of T the frequency is within 0.05% of a
+   fresh start at the new code within 10 ns (E, outside CI; doc/trim.rst). With EN low the macro draws under 1 uA
    besides the reference current.
 
 Open items
