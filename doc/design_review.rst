@@ -123,19 +123,19 @@ below was shown with a worked case on the first cut's own runs.
        and reference noise through the IREF pushing, and for the replica behind VBN through the
        VBN pushing, each pushing from transients of the bench.
      - phase_noise bench printing every term at every corner; tests/test_leeson.py. With the terms
-       counted, the row phase_noise misses at slow_cold (-104.4 dBc/Hz after one attempt), which
-       signoff/pending keeps.
+       counted, the row phase_noise missed at slow_cold (-104.4 dBc/Hz after one attempt); it was
+       closed by the fixes of D10 (-120.05 dBc/Hz there in the release run of 2026-12-25).
    * - D5
      - An off bank switch, its plates held at VDD, saw 2.2 V across its gate oxide at fast_hot; a
        varactor at VTUNE = 1.8 V saw 2.03 to 2.12 V.
      - medium
-     - Off plates sit at VOFF (VDD/2) and on plates at VON (about 50 mV) from an EN-gated divider;
+     - Off plates sit at VOFF (VDD/2) and on plates at VON (about 70 mV) from an EN-gated divider;
        the varactor's coupling is half its inverted capacitance, so a third of the swing reaches its
        gate; a 2 pF tail filter and line decoupling keep the tank's ripple off the code lines.
      - oxide bench (every MOSFET's gate-source, gate-drain and drain-source voltage over a cycle,
        T = 15, VTUNE at both ends, taken from the netlist so that it serves the extracted core);
-       project row oxide_voltage, met on the extracted core at tt and slow_cold and missed at
-       fast_hot (1.996 V on the EN line), which signoff/pending keeps with its two attempts.
+       project row oxide_voltage, met on the extracted core at every corner after the third attempt
+       (1.980 V at fast_hot, 1.9804 V unrounded; doc/failures.rst).
    * - D6
      - At slow_cold the mid code rose only 5.4 MHz from VTUNE = 0.9 V to 0 V against a largest bank
        step of 18.8 MHz, so a part trimmed low could not be pulled up to 2.44 GHz.
