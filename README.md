@@ -153,8 +153,8 @@ core at that corner.
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | tune_low: f at B = 31, lowest (GHz) | at most 2.36 | 2.210 | 2.107 | 2.326 |
-| tune_high: f at B = 0, highest (GHz) | at least 2.52 | 2.655 | 2.561 | 2.746 |
-| code_overlap (MHz) | at least 0 | 33.8 | 32.1 | 34.4 |
+| tune_high: f at B = 0, highest (GHz) | at least 2.52 | 2.656 | 2.561 | 2.746 |
+| code_overlap (MHz) | at least 0 | 33.9 | 32.1 | 34.4 |
 | code_overlap_mismatch, 5 samples at tt (MHz) | at least 0 | 33.84 to 33.89 | | |
 | phase_noise at 1 MHz, mid codes (dBc/Hz) | at most -108 | -117.06 | -120.05 | -118.13 |
 | phase_noise_stretch, tt only (dBc/Hz) | at most -116 | -117.06 | | |
