@@ -4,15 +4,15 @@
     python3 -m dioptra_lc.code_step_macro read --out build/code_step_macro [--code tail]
 
 Runs outside CI. The bank step (B = 31 to 16 at T = 8) runs 20 us of the extracted macro, some hours
-of one ngspice thread; the tail step (T = 8 to 7 at B = 16) runs 1 us, some minutes. The core is the extracted netlist of make extract, the buffers are their schematics, and the
-models are those of the corner with its passives, as signoff simulates them.
+of one ngspice thread; the tail step (T = 8 to 7 at B = 16) runs 1 us, some minutes. The core is the
+extracted netlist of make extract, the buffers are their schematics, and the models are those of the
+corner with its passives, as signoff simulates them.
 """
 
 import argparse
 import pathlib
 import sys
 
-import numpy as np
 
 from dioptra_lc import measure, spice
 from dioptra_lc.measure import MeasureError
@@ -85,13 +85,12 @@ def write_decks(folder, corner, code):
     params = {held: value, "tune": TUNE, "enable": 1}
     # the stepped code's bit 4 stays at its value throughout: both steps keep it
     title = f"{code} code step from {step['from']} to {step['to']} at {held} code {value}, {corner}"
-    deck = spice.macro_deck(f"* {title}", header, cells, {code: step["from"], **params},
-                            body(STEP_AT + step["hold"], "step", drivers(vdd, step)), step["macro"])
-    fresh = spice.macro_deck(f"* fresh start at {code} code {step['to']}, {held} code {value}, {corner}",
-                             header, cells, {code: step["to"], **params}, body(FRESH_STOP, "fresh"))
-    step = deck
-    (folder / "step.sp").write_text(step)
-    (folder / "fresh.sp").write_text(fresh)
+    (folder / "step.sp").write_text(spice.macro_deck(
+        f"* {title}", header, cells, {code: step["from"], **params},
+        body(STEP_AT + step["hold"], "step", drivers(vdd, step)), step["macro"]))
+    (folder / "fresh.sp").write_text(spice.macro_deck(
+        f"* fresh start at {code} code {step['to']}, {held} code {value}, {corner}",
+        header, cells, {code: step["to"], **params}, body(FRESH_STOP, "fresh")))
 
 
 def frequency_at(table, end):
@@ -101,24 +100,6 @@ def frequency_at(table, end):
 
 def amplitude_at(table, end):
     return measure.amplitude(table["time"], table["vtank"], end - WINDOW, end)
-
-
-def settle_time(table, reference, start):
-    """Time after start from which every window's frequency stays within SETTLE_TOLERANCE of reference."""
-    t, v = table["time"], table["vtank"]
-    end = t[-1]
-    while end - SETTLE_WINDOW >= start - 1e-15:
-        low, high = np.searchsorted(t, [end - SETTLE_WINDOW, end])
-        part = slice(max(low - 1, 0), high + 1)
-        try:
-            inside = abs(measure.frequency(t[part], v[part], end - SETTLE_WINDOW, end, trapezoidal=True)
-                         / reference - 1) <= SETTLE_TOLERANCE
-        except MeasureError:
-            inside = False
-        if not inside:
-            return end - start
-        end -= SETTLE_WINDOW
-    return 0.0
 
 
 def read(folder, code):
@@ -140,7 +121,8 @@ def read(folder, code):
         name = f"{after * 1e6:g}".replace(".", "p")
         figures[f"error_{name}us_pct"] = 100 * (frequency_at(step, STEP_AT + after) / reference - 1)
         figures[f"amp_error_{name}us_pct"] = 100 * (amplitude_at(step, STEP_AT + after) / amplitude - 1)
-    figures["settle_0p05pct_ns"] = 1e9 * settle_time(step, reference, STEP_AT)
+    figures["settle_0p05pct_ns"] = 1e9 * measure.frequency_settling(
+        step["time"], step["vtank"], STEP_AT, step["time"][-1], SETTLE_WINDOW, SETTLE_TOLERANCE, reference)
     for line in ("voff", "von"):
         inside = step["time"] >= step["time"][-1] - WINDOW
         figures[f"{line}_end_v"] = float(step[line][inside].mean())

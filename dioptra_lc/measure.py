@@ -110,20 +110,31 @@ def frequency(t, v, start, stop, trapezoidal=False):
     return omega / (2 * math.pi)
 
 
-def frequency_settling(t, v, start, stop, window, tolerance):
-    """Time after start from which the frequency of each window stays within tolerance of the last's.
+def frequency_settling(t, v, start, stop, window, tolerance, reference=None):
+    """Time after start from which the frequency of each window stays within tolerance of a reference.
 
-    The windows have a fixed length and end at stop; the last one is the reference. A window with too
-    few zero crossings to give a frequency counts as outside. The result is the end of the latest
-    window outside the tolerance, so its resolution is one window.
+    The windows have a fixed length and end at stop. Without a reference, the last window is the
+    reference and the windows before it are judged; with one, every window is. A window with too few
+    zero crossings to give a frequency counts as outside. The result is the end of the latest window
+    outside the tolerance, so its resolution is one window. Each window is cut from the run by
+    searchsorted, so that a long run costs the same per window as a short one.
     """
-    if not stop - start >= 2 * window > 0:
-        raise MeasureError(f"{start:g} to {stop:g} s holds fewer than two windows of {window:g} s")
-    reference = frequency(t, v, stop - window, stop, trapezoidal=True)
-    end = stop - window
+    t, v = _checked(t, v)
+    if reference is None:
+        if not stop - start >= 2 * window > 0:
+            raise MeasureError(f"{start:g} to {stop:g} s holds fewer than two windows of {window:g} s")
+        reference = frequency(t, v, stop - window, stop, trapezoidal=True)
+        end = stop - window
+    else:
+        if not stop - start >= window > 0:
+            raise MeasureError(f"{start:g} to {stop:g} s holds no window of {window:g} s")
+        end = stop
     while end - window >= start - 1e-15:
+        low, high = np.searchsorted(t, [end - window, end])
+        part = slice(max(low - 1, 0), high + 1)
         try:
-            inside = abs(frequency(t, v, end - window, end, trapezoidal=True) / reference - 1) <= tolerance
+            found = frequency(t[part], v[part], end - window, end, trapezoidal=True)
+            inside = abs(found / reference - 1) <= tolerance
         except MeasureError:
             inside = False
         if not inside:

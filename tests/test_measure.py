@@ -363,3 +363,11 @@ def test_frequency_settling_refuses_a_short_run():
     t = np.linspace(0, 8e-9, 1601)
     with pytest.raises(measure.MeasureError):
         measure.frequency_settling(t, np.sin(2 * np.pi * 2.4e9 * t), 0, 8e-9, 5e-9, 5e-4)
+
+
+def test_frequency_settling_against_a_given_reference_judges_every_window():
+    """With a reference 0.1% off the tone, even the last window is outside, so the whole run is."""
+    t = np.linspace(0, 50e-9, 10001)
+    v = np.sin(2 * np.pi * 2.4e9 * t)
+    assert measure.frequency_settling(t, v, 0, 50e-9, 5e-9, 5e-4, reference=2.4e9) == 0.0
+    assert measure.frequency_settling(t, v, 0, 50e-9, 5e-9, 5e-4, reference=2.4024e9) == pytest.approx(50e-9)
