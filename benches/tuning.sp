@@ -10,8 +10,8 @@
 xdut vdd 0 en iref vtune b4 b3 b2 b1 b0 t3 t2 t1 t0 outp outn dioptra_lc
 
 * differential kick of 1 pC, so that the tank starts near its final amplitude
-* Each point is a 9 ns run (11 ns at slow_cold, below) at steps of 10 ps: the kick's overshoot of up to 7% has decayed by 5 ns,
-* the post compares the amplitude of the last two 2 ns windows and corrects the trapezoidal rule's
+* Each point is a 9 ns run (11 ns at slow_cold, below) at steps of 10 ps: the kick's overshoot of
+* up to 7% has decayed by 5 ns, the post compares the amplitude of the last two 2 ns windows and corrects the trapezoidal rule's
 * phase error (0.18% at 10 ps), which leaves under 0.01%.
 * At slow_cold the bias of the pair gates still relaxes after the kick (about 30 ns), so these
 * points read up to 0.6% below the settled frequency there; the band and overlap rows take that.

@@ -146,8 +146,8 @@ def core_admittance(folder, header, netlist):
                   f"ac {SWEEP}", "let y = 1 / (v(coilp) - v(coiln))", "let g = real(y)", "let b = imag(y)",
                   f"wrdata ac_{bank}_{tail}_{_mv(tune)}.txt g b", "destroy all"]
     # The coil shorts the tank at DC. Without it the operating point has latched solutions (one side of
-    # the PMOS pair high, the other low), which Newton found at tt and slow_cold when it started from
-    # the last point's; the 1 H feed stands in for the coil at DC and adds 0.07 nS at 2 GHz.
+    # the PMOS pair high, the other low), on which this deck's points settled at tt and slow_cold as it
+    # stepped through them; the 1 H feed stands in for the coil at DC and adds 0.07 nS at 2 GHz.
     body = "iinject coiln coilp dc 0 ac 1\nlfeed coilp coiln 1\n" + _control(lines)
     _simulate(folder, "core_ac", spice.macro_deck("* core admittance, small signal", header, netlist,
                                                   _params(), body, instances=PARTS))
