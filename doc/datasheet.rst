@@ -6,7 +6,8 @@ in SKY130 for the frequency synthesizer of a 2.4 GHz wireless microcontroller. A
 drives a tank made of a lumped 2 nH differential coil, a 5-bit bank of switched MIM capacitors and
 inversion-mode PMOS varactors on a 0 to 1.8 V tune line. Two source followers carry the tank to
 the divider. Production trim sets the bank code B and the 4-bit tail-current code T, so that
-mid-tune lands within 0.5% of 2.44 GHz with at least 0.5 V peak differential on the tank.
+mid-tune lands within 0.5% of 2.44 GHz at the supply and temperature of the trim, with at least
+0.5 V peak differential on the tank.
 
 Every figure in this datasheet names its source: **E** is the macro with its core drawn and
 extracted (capacitance and the spine's metal resistors), with the buffers, coil model and wiring
@@ -194,6 +195,11 @@ The drawn core, rendered from the GDS that `make layout` builds.
 Trim procedure
 --------------
 
+Each part is trimmed once at test, at 85 C and 1.62 V, where a code gives the least amplitude, so
+that the tank keeps at least 0.5 V over the whole supply and temperature range. A part trimmed at
+27 C and 1.8 V falls under 0.5 V on the tank at 85 C. The 0.5% holds at the supply and temperature
+of the trim. At fixed codes the frequency moves by more than that over the ranges.
+
 doc/trim.rst is the production procedure. In brief: with VTUNE at 0.9 V, the tester measures the
 frequency and the OUTP - OUTN peak under the divider load at the codes that the procedure asks for.
 The bank code is found by successive approximation at T = 8, then the least T that reaches the
@@ -219,6 +225,11 @@ tank. Its parameters are fitted at each corner by the model bench from block sim
 extracted core: the coil's admittance, the AC admittance of the rest of the macro against code,
 VTUNE and tail code, and its describing function against amplitude and VTUNE. The capacitance is
 the large-signal value at the amplitude where the describing function meets the coil's loss.
+
+The parameter defaults in model/dioptra_lc.va are placeholders, not a fit, and put the frequency
+several percent off. The fitted card of a corner is the .model line that the model bench writes to
+model_params.txt in its run folder (build/signoff/dioptra_lc/spec/model/CORNER after `signoff
+run`). Use that card.
 
 At each corner the model bench compares the model with transients of the extracted macro at
 B = 0, 8, 16, 24 and 31 and VTUNE = 0, 0.9 and 1.8 V (T = 8):
@@ -267,9 +278,9 @@ Reference current
 Loop filter
    VTUNE drives the sources, drains and channels of the two varactors, so its load is capacitive.
    Kvco at 0.9 V is 79 to 99 MHz/V at mid codes (E, tuning bench), and the pull from 0.9 V to
-   either end is larger than half the largest bank step at every corner, so a part trimmed at
-   mid-tune can follow temperature in either direction. The harness models the filter as 1 kohm
-   and 10 pF.
+   either end is larger than half the largest bank step at every corner. A part trimmed at 85 C
+   does not reach 2.44 GHz on its trimmed bank code at -40 C and 1.98 V, so the synthesizer must
+   be able to select the bank code again. The harness models the filter as 1 kohm and 10 pF.
 
 Enable sequencing
    Apply VDD, IREF and the codes, then raise EN. The tank reaches 90% of its amplitude within

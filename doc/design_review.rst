@@ -231,3 +231,8 @@ search, which is not built yet; they stay open here and in signoff/pending until
      - The estimate and its effect on the band and the bank step are stated in the README; the
        drawing is unchanged.
      - README (Layout).
+   * - D15
+     - Documents named no trim condition; a part trimmed at 27 C falls under 0.5 V at 85 C.
+     - medium
+     - Trim at 85 C, 1.62 V stated; 0.5% tied to it; request line and model defaults worded.
+     - documents only.

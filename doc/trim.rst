@@ -1,11 +1,15 @@
 Production trim
 ===============
 
-Each part is trimmed once at test. The bank code B (B4 to B0) sets the tank capacitance in 31 equal
-steps and the tail code T (T3 to T0) sets the tail current at 1 + 2T/15 mA. Trim chooses both so
-that the macro, with VTUNE at mid-tune (0.9 V), runs within 0.5% of 2.44 GHz with at least 0.5 V
-peak differential on the tank. The procedure is dioptra_lc/trim.py. It names the codes to measure
-one pair at a time, takes a frequency and an amplitude for each, and returns the codes or an error.
+Each part is trimmed once at test, at 85 C and 1.62 V, where a code gives the least amplitude, so
+that the tank keeps at least 0.5 V over the whole supply and temperature range. A part trimmed at
+27 C and 1.8 V falls under 0.5 V on the tank at 85 C. The bank code B (B4 to B0) sets the tank
+capacitance in 31 equal steps and the tail code T (T3 to T0) sets the tail current at 1 + 2T/15 mA.
+Trim chooses both so that the macro, with VTUNE at mid-tune (0.9 V), runs within 0.5% of 2.44 GHz
+with at least 0.5 V peak differential on the tank. The 0.5% holds at the supply and temperature of
+the trim. At fixed codes the frequency moves by more than that over the ranges. The procedure is
+dioptra_lc/trim.py. It names the codes to measure one pair at a time, takes a frequency and an
+amplitude for each, and returns the codes or an error.
 
 The tank is not a pin, so the procedure reads its amplitude at OUTP - OUTN and holds that to a pin
 target. The buffers pass a share of the tank amplitude to the pins that varies over corners, and the
@@ -213,8 +217,8 @@ Command
 Without TABLE the command serves a tester that does not know the codes in advance. It prints one
 line such as ``measure B=16 T=8`` on standard output, flushed, and waits for one line on standard
 input holding the frequency in Hz and the amplitude in V, separated by white space. After the last
-measurement it prints the outputs as ``name = value`` lines. A line that starts with ``measure`` is
-always a request, so a tester program can read until a line that does not.
+measurement it prints the outputs as ``name = value`` lines. A line that starts with ``measure B=``
+is always a request, so a tester program can read until a line that does not.
 
 With TABLE the measurements come from a file of ``bank tail frequency_hz amplitude_v`` rows, one a
 line, where ``#`` starts a comment. The file must hold every code pair that the search asks for.

@@ -4,8 +4,8 @@ dioptra-lc is a 2.44 GHz cross-coupled LC VCO hard macro in SKY130 for the frequ
 2.4 GHz wireless microcontroller. A complementary pair drives a tank made of a lumped 2 nH coil, a
 5-bit bank of identical switched MIM cells and inversion-mode PMOS varactors on a 0 to 1.8 V tune
 line. Two source followers carry the tank to the divider. Production trim sets the bank code B and
-the 4-bit tail-current code T so that mid-tune lands within 0.5% of 2.44 GHz with at least 0.5 V
-peak differential amplitude.
+the 4-bit tail-current code T so that mid-tune lands within 0.5% of 2.44 GHz at the supply and
+temperature of the trim, with at least 0.5 V peak differential amplitude.
 
 The design rests on a MIM-coupled NMOS half. The PMOS half is cross-coupled directly and sets the
 tank common mode at VDD - VSG. The nfet_01v8_lvt half is cross-coupled through cap_mim_m3_1, with
@@ -213,6 +213,11 @@ tune_high; adjacent codes move alike.
 
 ### Trim
 
+Each part is trimmed once at test, at 85 C and 1.62 V, where a code gives the least amplitude, so
+that the tank keeps at least 0.5 V over the whole supply and temperature range. A part trimmed at
+27 C and 1.8 V falls under 0.5 V on the tank at 85 C. The 0.5% holds at the supply and temperature
+of the trim. At fixed codes the frequency moves by more than that over the ranges.
+
 The trim bench runs the production procedure (dioptra_lc/trim.py, doc/trim.rst) on ngspice
 measurements of the macro with the extracted core. The procedure reads the OUTP - OUTN peak under
 the divider load against 0.44 V (0.55 V times the highest pin-to-tank ratio, 0.80), and the bench
@@ -277,6 +282,11 @@ amplitude and VTUNE), runs it for all 32 codes at VTUNE 0, 0.9 and 1.8 V, and co
 within 0.11%, 0.21% and 0.14% in frequency and 1.9%, 2.7% and 5.5% in amplitude at tt, slow_cold and fast_hot.
 `make model` compiles it with OpenVAF, and `make model-curves` writes doc/model_curves.csv (all
 32 codes at ten VTUNE points, three corners) from the last signoff run's parameters.
+
+The parameter defaults in model/dioptra_lc.va are placeholders, not a fit, and put the frequency
+several percent off. The fitted card of a corner is the .model line that the model bench writes to
+model_params.txt in its run folder (build/signoff/dioptra_lc/spec/model/CORNER after `signoff
+run`). Use that card.
 
 ### Faults
 
